@@ -1,0 +1,42 @@
+# ---------------------------------------------------------------- Makefile
+# Dig-Ramp build, tests and benches
+# ----------------------------------------------------------------
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/dig_ramp.toml
+CORNER  ?= tt
+
+CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
+
+.PHONY: all netlist rtl test convert signoff clean
+
+all: netlist rtl
+
+# ---------------------------------------------------------------- netlists
+
+netlist: $(NETLISTS)
+
+# xschem writes the top level with its .subckt lines commented out
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschemrc
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	$(XSCHEM) -o $(abspath $(dir $@)) $<
+	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
+	@grep -q '^\.subckt $*' $@ || { echo "no .subckt in $@"; rm -f $@; exit 1; }
+
+# ---------------------------------------------------------------- checks
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+convert: all
+	$(SIGNOFF) sim $(CONFIG) conversion --corner $(CORNER)
+
+signoff: all
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

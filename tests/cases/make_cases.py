@@ -1,0 +1,70 @@
+# ---------------------------------------------------------------- make_cases.py
+# Writes the waveform cases of the measurement tests
+# ----------------------------------------------------------------
+#
+# Run from the project root: python3 tests/cases/make_cases.py
+# Every file it writes starts its header line with the same column names that
+# ngspice's wrdata gives, so the reader sees them as it sees a bench's output.
+
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).parent
+
+# ---------------------------------------------------------------- ramp with known delay
+# vramp rises at 20 mV/us from 0.25 V; vhold sits at 0.9 V, so the ramp
+# crosses it at 32.5 us; cmp falls 42 ns later with a 4 ns edge
+
+RAMP_SLOPE = 20e3
+CROSS_TIME = (0.9 - 0.25) / RAMP_SLOPE
+TRIP_DELAY = 42e-9
+
+
+def ramp_delay():
+    time = np.linspace(32.4e-6, 32.6e-6, 401)
+    vramp = 0.25 + RAMP_SLOPE * time
+    vhold = np.full_like(time, 0.9)
+    edge = CROSS_TIME + TRIP_DELAY
+    cmp = 1.2 * np.clip(0.5 - (time - edge) / 4e-9, 0.0, 1.0)
+    return ["time", "v(vramp)", "v(vhold)", "v(cmp)"], np.column_stack([time, vramp, vhold, cmp])
+
+
+# ---------------------------------------------------------------- three conversions
+# ready pulses for 125 ns as each code appears; codes 137, 17, 312 make every
+# bit and both bit orders differ
+
+CODES = (137, 17, 312)
+
+
+def conversions():
+    time = np.arange(0, 5e-6, 10e-9)
+    ready = np.zeros_like(time)
+    bits = np.zeros((9, time.size))
+    for number, code in enumerate(CODES):
+        start = (number + 1) * 1.2e-6
+        ends = (number + 2) * 1.2e-6
+        window = (time >= start) & (time < ends)
+        pulse = (time >= start + 5e-9) & (time < start + 130e-9)
+        ready[pulse] = 1.2
+        for weight in range(9):
+            bits[weight, window] = 1.2 * ((code >> weight) & 1)
+    names = ["time", "v(ready)"] + [f"v(code{weight})" for weight in range(9)]
+    return names, np.column_stack([time, ready] + list(bits))
+
+
+def write(name, columns, data, cut=None):
+    lines = [" ".join(f"{column:>14}" for column in columns)]
+    lines += [" ".join(f"{value:14.7e}" for value in row) for row in data]
+    text = "\n".join(lines) + "\n"
+    if cut is not None:
+        text = text[:cut]
+    (HERE / name).write_text(text)
+
+
+if __name__ == "__main__":
+    names, data = ramp_delay()
+    write("ramp_delay.txt", names, data)
+    write("ramp_delay_truncated.txt", names, data, cut=60 * 200 + 20)
+    names, data = conversions()
+    write("conversions.txt", names, data)
