@@ -27,6 +27,14 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschemrc
 	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt in $@"; rm -f $@; exit 1; }
 
+# ---------------------------------------------------------------- control logic
+
+rtl: build/rtl/dig_ramp_ctrl.vvp
+
+build/rtl/dig_ramp_ctrl.vvp: rtl/dig_ramp_ctrl.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $<
+
 # ---------------------------------------------------------------- checks
 
 test:

@@ -1,0 +1,140 @@
+// ---------------------------------------------------------------- dig_ramp_ctrl.sv
+// Dig-Ramp conversion control
+// ----------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module dig_ramp_ctrl (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic [1:0] sel,
+    input  logic       cmp,
+    output logic [8:0] code,
+    output logic       ready,
+    output logic       overflow,
+    output logic       underflow,
+    output logic [3:0] en,
+    output logic       track,
+    output logic       reset
+);
+
+  localparam int TRACK_CLOCKS = 32;
+  localparam int LATENCY      = 2;
+  localparam int LAST_COUNT   = 511 + LATENCY;
+  localparam int FRAME_CLOCKS = 1000;
+
+  typedef enum logic [2:0] {
+    IDLE,
+    TRACK,
+    HOLD,
+    CONVERT,
+    DONE
+  } phase_t;
+
+  phase_t     phase;
+  logic [1:0] cmp_sync;
+  logic [9:0] count;
+  logic [9:0] frame;
+
+  wire tripped     = !cmp_sync[1];
+  wire frame_ended = frame == 10'(FRAME_CLOCKS - 1);
+
+  // ---------------------------------------------------------------- comparator synchroniser
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) cmp_sync <= 2'b11;
+    else        cmp_sync <= {cmp_sync[0], cmp};
+  end
+
+  // ---------------------------------------------------------------- conversion rate
+
+  // Counts clocks from the start of the last track phase and rests at its
+  // end value, so that a held start repeats every FRAME_CLOCKS clocks.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)                        frame <= 10'(FRAME_CLOCKS - 1);
+    else if (phase == IDLE && start && frame_ended)
+                                       frame <= '0;
+    else if (!frame_ended)             frame <= frame + 1'b1;
+  end
+
+  // ---------------------------------------------------------------- phases
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase     <= IDLE;
+      count     <= '0;
+      code      <= '0;
+      ready     <= 1'b0;
+      overflow  <= 1'b0;
+      underflow <= 1'b0;
+      en        <= '0;
+      track     <= 1'b0;
+      reset     <= 1'b1;
+    end else begin
+      case (phase)
+        IDLE: begin
+          if (start && frame_ended) begin
+            phase     <= TRACK;
+            count     <= '0;
+            code      <= '0;
+            ready     <= 1'b0;
+            overflow  <= 1'b0;
+            underflow <= 1'b0;
+            en        <= 4'b0001 << sel;
+            track     <= 1'b1;
+          end
+        end
+
+        TRACK: begin
+          if (count == 10'(TRACK_CLOCKS - 1)) begin
+            phase <= HOLD;
+            count <= '0;
+            track <= 1'b0;
+          end else begin
+            count <= count + 1'b1;
+          end
+        end
+
+        // The mux stays on through the hold clock, so the track switch
+        // opens onto a driven input.
+        HOLD: begin
+          en <= '0;
+          if (tripped) begin
+            phase     <= DONE;
+            ready     <= 1'b1;
+            underflow <= 1'b1;
+          end else begin
+            phase <= CONVERT;
+            reset <= 1'b0;
+          end
+        end
+
+        CONVERT: begin
+          if (tripped) begin
+            phase <= DONE;
+            reset <= 1'b1;
+            ready <= 1'b1;
+            code  <= count >= 10'(LATENCY) ? 9'(count - 10'(LATENCY)) : '0;
+          end else if (count == 10'(LAST_COUNT)) begin
+            phase    <= DONE;
+            reset    <= 1'b1;
+            ready    <= 1'b1;
+            overflow <= 1'b1;
+            code     <= 9'd511;
+          end else begin
+            count <= count + 1'b1;
+          end
+        end
+
+        DONE: begin
+          phase <= IDLE;
+          count <= '0;
+        end
+
+        default: phase <= IDLE;
+      endcase
+    end
+  end
+
+endmodule
