@@ -1,0 +1,96 @@
+comparator_delay: trip delay against common mode
+* ---------------------------------------------------------------- comparator_delay.sp
+* Trip delay over common modes 0.3 to 1.5 V
+* ----------------------------------------------------------------
+
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param slope = 20e3
+.param lead  = 0.1
+.param start = 2u
+
+* ---------------------------------------------------------------- one common mode
+* Each slice has its own bias cell and ramp, so the five trips are independent.
+* The ramp waits at common - lead until start, which lets the bias and the
+* first stage settle, then runs at 20 mV/us through the crossing.
+
+.subckt delay_slice vdd vdd_logic vramp vhold cmp common=0.9
+vramp_src ramp_src 0 pwl(0 {common-lead} {start} {common-lead} {start+2*lead/slope} {common+lead})
+rramp     ramp_src vramp 1k
+cramp     vramp 0 20p
+vhold_src hold_src 0 {common}
+rhold     hold_src vhold 10k
+chold     vhold 0 2p
+xbias     vdd 0 vbp vbpc bias
+xcmp      vdd 0 vramp vhold vbp vbpc out comparator
+xdown     vdd_logic 0 out cmp level_down
+xload     buffered cmp vdd_logic 0 sg13g2_buf_1
+.ends
+
+* ---------------------------------------------------------------- supplies and slices
+
+vdd       vdd       0 {vdd}
+vdd_logic vdd_logic 0 {vdd_logic}
+
+x0p3 vdd vdd_logic ramp_0p3 hold_0p3 cmp_0p3 delay_slice common=0.3
+x0p6 vdd vdd_logic ramp_0p6 hold_0p6 cmp_0p6 delay_slice common=0.6
+x0p9 vdd vdd_logic ramp_0p9 hold_0p9 cmp_0p9 delay_slice common=0.9
+x1p2 vdd vdd_logic ramp_1p2 hold_1p2 cmp_1p2 delay_slice common=1.2
+x1p5 vdd vdd_logic ramp_1p5 hold_1p5 cmp_1p5 delay_slice common=1.5
+
+.csparam half_logic = {vdd_logic/2}
+.csparam stop       = {start + lead/slope + 0.5u}
+.csparam settled    = {start}
+
+* ---------------------------------------------------------------- analysis
+
+.control
+set num_threads=1
+save ramp_0p3 hold_0p3 cmp_0p3 ramp_0p6 hold_0p6 cmp_0p6 ramp_0p9 hold_0p9 cmp_0p9
+save ramp_1p2 hold_1p2 cmp_1p2 ramp_1p5 hold_1p5 cmp_1p5
+tran 1n $&stop 0 2n
+
+* delay per common mode
+let delays = vector(5)
+
+let difference_0p3 = ramp_0p3 - hold_0p3
+meas tran cross_0p3 when difference_0p3=0 rise=1
+meas tran trip_0p3  when cmp_0p3=$&half_logic fall=1 td=$&settled
+let delay_ns_0p3 = (trip_0p3 - cross_0p3) * 1e9
+let delays[0] = delay_ns_0p3
+echo "delay_ns_0p3 = $&delay_ns_0p3"
+
+let difference_0p6 = ramp_0p6 - hold_0p6
+meas tran cross_0p6 when difference_0p6=0 rise=1
+meas tran trip_0p6  when cmp_0p6=$&half_logic fall=1 td=$&settled
+let delay_ns_0p6 = (trip_0p6 - cross_0p6) * 1e9
+let delays[1] = delay_ns_0p6
+echo "delay_ns_0p6 = $&delay_ns_0p6"
+
+let difference_0p9 = ramp_0p9 - hold_0p9
+meas tran cross_0p9 when difference_0p9=0 rise=1
+meas tran trip_0p9  when cmp_0p9=$&half_logic fall=1 td=$&settled
+let delay_ns_0p9 = (trip_0p9 - cross_0p9) * 1e9
+let delays[2] = delay_ns_0p9
+echo "delay_ns_0p9 = $&delay_ns_0p9"
+
+let difference_1p2 = ramp_1p2 - hold_1p2
+meas tran cross_1p2 when difference_1p2=0 rise=1
+meas tran trip_1p2  when cmp_1p2=$&half_logic fall=1 td=$&settled
+let delay_ns_1p2 = (trip_1p2 - cross_1p2) * 1e9
+let delays[3] = delay_ns_1p2
+echo "delay_ns_1p2 = $&delay_ns_1p2"
+
+let difference_1p5 = ramp_1p5 - hold_1p5
+meas tran cross_1p5 when difference_1p5=0 rise=1
+meas tran trip_1p5  when cmp_1p5=$&half_logic fall=1 td=$&settled
+let delay_ns_1p5 = (trip_1p5 - cross_1p5) * 1e9
+let delays[4] = delay_ns_1p5
+echo "delay_ns_1p5 = $&delay_ns_1p5"
+
+* spread
+let spread_ns = vecmax(delays) - vecmin(delays)
+echo "spread_ns = $&spread_ns"
+.endc
+
+.end

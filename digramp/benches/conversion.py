@@ -1,0 +1,176 @@
+# ---------------------------------------------------------------- conversion.py
+# Whole-converter bench: three conversions on transistors
+# ----------------------------------------------------------------
+
+import os
+import shutil
+import sys
+from pathlib import Path
+
+from digramp import linearity, ngspice, trim, waveform
+
+ROOT = Path.cwd()
+
+CLOCK_PERIOD = 125e-9
+SLOT         = 1008 * CLOCK_PERIOD
+RESET_END    = 4 * CLOCK_PERIOD
+SOURCE_OHMS  = 100e3
+
+# channel, input while tracking, input after the hold edge
+INPUTS = [(0, 0.85, 0.30),
+          (1, 0.35, 1.50),
+          (2, 0.60, 1.50)]
+
+TRACK_CLOCKS = 32
+
+
+def start_time(slot):
+    # start and sel change on falling clock edges, away from the sampling edge
+    return RESET_END + 4 * CLOCK_PERIOD + slot * SLOT
+
+
+def pwl(points):
+    return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+
+
+def input_source(slot, tracked, after):
+    # the input moves across the range one clock after its track phase ends,
+    # so a hold switch that leaks or stays on shows in the code
+    hold_edge = start_time(slot) + (TRACK_CLOCKS + 2) * CLOCK_PERIOD
+    points = [(0, tracked), (hold_edge + CLOCK_PERIOD, tracked),
+              (hold_edge + 1.5 * CLOCK_PERIOD, after)]
+    return pwl(points)
+
+
+def select_source(bit):
+    # sel settles a clock ahead of each start
+    points = ["0 0"]
+    level = "0"
+    for slot, (channel, _, _) in enumerate(INPUTS):
+        change = start_time(slot) - 2 * CLOCK_PERIOD
+        points.append(f"{change:.6g} {{{level}}}")
+        level = "vdl" if (channel >> bit) & 1 else "0"
+        points.append(f"{change + 1e-9:.6g} {{{level}}}")
+    return " ".join(points)
+
+
+def start_source():
+    points = ["0 0"]
+    for slot in range(len(INPUTS)):
+        rise = start_time(slot) - CLOCK_PERIOD
+        points += [f"{rise:.6g} 0", f"{rise + 1e-9:.6g} {{vdl}}",
+                   f"{rise + CLOCK_PERIOD:.6g} {{vdl}}", f"{rise + CLOCK_PERIOD + 1e-9:.6g} 0"]
+    return " ".join(points)
+
+
+def deck(header, netlist, trim_code, stop):
+    kit = ngspice.kit_root()
+    trim_lines = "\n".join(
+        f"vtrim{bit} trim{bit} 0 {{{'vdl' if (trim_code >> bit) & 1 else 0}}}" for bit in range(5))
+    input_lines = "\n".join(
+        f"vain{channel} ain{channel}_src 0 pwl({input_source(slot, tracked, after)})\n"
+        f"rain{channel} ain{channel}_src ain{channel} {SOURCE_OHMS:g}"
+        for slot, (channel, tracked, after) in enumerate(INPUTS))
+    code_nodes = " ".join(f"code{bit}" for bit in range(9))
+    saved = " ".join(f"v(code{bit})" for bit in range(9))
+    return f"""* dig_ramp conversion bench
+.include {header}
+.include {netlist}
+.include {kit}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include {ROOT}/spice/dig_ramp_analog.spice
+.include dig_ramp_logic.spice
+.param vdl={{vdd_logic}}
+
+* ---------------------------------------------------------------- supplies
+vdd      vdd       0 {{vdd}}
+vlogic   vdd_logic 0 {{vdd_logic}}
+vref0    vramp0_src 0 0.25
+rref0    vramp0_src vramp0 1k
+
+* ---------------------------------------------------------------- inputs
+{input_lines}
+vain3 ain3_src 0 0.9
+rain3 ain3_src ain3 {SOURCE_OHMS:g}
+
+* ---------------------------------------------------------------- control pins
+vclk     clk   0 pulse(0 {{vdl}} {CLOCK_PERIOD / 2:.6g} 1n 1n {CLOCK_PERIOD / 2 - 1e-9:.6g} {CLOCK_PERIOD:.6g})
+vrst     rst_n 0 pwl(0 0 {RESET_END:.6g} 0 {RESET_END + 1e-9:.6g} {{vdl}})
+vstart   start 0 pwl({start_source()})
+vsel0    sel0  0 pwl({select_source(0)})
+vsel1    sel1  0 pwl({select_source(1)})
+{trim_lines}
+
+* ---------------------------------------------------------------- converter
+xanalog vdd 0 vdd_logic ain0 ain1 ain2 ain3 vramp0 en0 en1 en2 en3 track reset
++ trim0 trim1 trim2 trim3 trim4 cmp dig_ramp_analog
+xlogic vdd_logic 0 clk rst_n start sel0 sel1 cmp {code_nodes} ready overflow underflow
++ en0 en1 en2 en3 track reset dig_ramp_logic
+
+.csparam supply={{vdd}}
+.csparam logic_supply={{vdd_logic}}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(ready) {saved} i(vdd) i(vlogic)
+tran 10n {stop:.6g}
+wrdata conversion.txt v(ready) {saved}
+let pvdd = -mean(i(vdd)) * supply
+let plogic = -mean(i(vlogic)) * logic_supply
+let power_mw = (pvdd + plogic) * 1e3
+echo "power_mw = $&power_mw"
+.endc
+.end
+"""
+
+
+def stage_logic(workdir):
+    # d_cosim lowercases its sim_args, so the Icarus image is copied beside
+    # the deck and named without a path
+    image = ROOT / "build/rtl/dig_ramp_ctrl.vvp"
+    if not image.is_file():
+        raise ngspice.NgspiceError(f"{image} is missing; run make rtl first")
+    shutil.copyfile(image, workdir / image.name)
+    wrapper = (ROOT / "spice/dig_ramp_logic.spice").read_text()
+    if "$ROOT/build/rtl/dig_ramp_ctrl.vvp" not in wrapper:
+        raise ngspice.NgspiceError("the logic wrapper no longer names $ROOT/build/rtl/dig_ramp_ctrl.vvp")
+    (workdir / "dig_ramp_logic.spice").write_text(
+        wrapper.replace("$ROOT/build/rtl/dig_ramp_ctrl.vvp", image.name))
+
+
+def main():
+    header, netlist = ngspice.header_and_netlist()
+    workdir = Path(os.environ.get("SIGNOFF_DIR", "build/conversion"))
+    workdir.mkdir(parents=True, exist_ok=True)
+    logic_high = float(os.environ["SIGNOFF_VDD_LOGIC"])
+
+    trim_code, slope = trim.search(workdir / "trim")
+    print(f"trim_code = {trim_code}")
+    print(f"slope_mv_us = {slope:.4f}")
+
+    # the last conversion gets room for codes up to about 300
+    stop = start_time(len(INPUTS) - 1) + 340 * CLOCK_PERIOD
+    stage_logic(workdir)
+    figures = ngspice.run(deck(header, netlist, trim_code, stop), workdir, "conversion")
+    table = waveform.read_wrdata(workdir / "conversion.txt", until=stop)
+    bits = [waveform.signal(table, f"code{bit}") for bit in range(9)]
+    codes = waveform.capture_codes(table["time"], waveform.signal(table, "ready"), bits,
+                                   logic_high)
+    if len(codes) != len(INPUTS):
+        raise waveform.WaveformError(f"{len(codes)} conversions finished, expected {len(INPUTS)}")
+
+    points = []
+    for (time, code), (channel, tracked, _) in zip(codes, INPUTS):
+        print(f"code_ain{channel} = {code}")
+        points.append((tracked, code))
+    print(f"mid_error_lsb = {abs(linearity.mid_error(points)):.4f}")
+    print(f"power_mw = {figures['power_mw']:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.NgspiceError, waveform.WaveformError, ValueError, KeyError) as error:
+        print(f"conversion: {error}", file=sys.stderr)
+        sys.exit(1)

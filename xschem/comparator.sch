@@ -1,0 +1,115 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {comparator: PMOS pair with mirror load, common-source stage and inverter} -600 -520 0 0 0.3 0.3 {}
+T {The ramp drives the diode side and vhold the output side, so stage1 rests near vss and rises by the same swing at every common mode.} -600 -480 0 0 0.2 0.2 {}
+T {vbpc is not used. The common source sits about 0.45 V below vdd at 1.5 V common mode on 3.0 V, which leaves no room for a cascode.} -600 -460 0 0 0.2 0.2 {}
+C {iopin.sym} -600 -400 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -600 -380 0 0 {name=p2 lab=vss}
+C {ipin.sym} -600 -360 0 0 {name=p3 lab=vramp}
+C {ipin.sym} -600 -340 0 0 {name=p4 lab=vhold}
+C {ipin.sym} -600 -320 0 0 {name=p5 lab=vbp}
+C {ipin.sym} -600 -300 0 0 {name=p6 lab=vbpc}
+C {opin.sym} -600 -280 0 0 {name=p7 lab=out}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=M10 l=2u w=24u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=5.16p ad=4.56p ps=33.16u pd=28.56u}
+C {lab_pin.sym} -20 -300 0 0 {name=l1 lab=vbp}
+C {lab_pin.sym} 20 -330 0 1 {name=l2 lab=vdd}
+C {lab_pin.sym} 20 -300 0 1 {name=l3 lab=vdd}
+C {lab_pin.sym} 20 -270 0 1 {name=l4 lab=tail_mid}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -160 0 0 {name=M11 l=2u w=24u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=5.16p ad=4.56p ps=33.16u pd=28.56u}
+C {lab_pin.sym} -20 -160 0 0 {name=l5 lab=vbp}
+C {lab_pin.sym} 20 -190 0 1 {name=l6 lab=tail_mid}
+C {lab_pin.sym} 20 -160 0 1 {name=l7 lab=vdd}
+C {lab_pin.sym} 20 -130 0 1 {name=l8 lab=common_source}
+T {Tail of about 30 uA. Two l=2u devices in series act as one l=4u device, whose output resistance keeps the trip from following the common mode.} 60 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -200 0 0 0 {name=M1 l=1u w=24u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=6.36p ad=4.56p ps=38.12u pd=25.52u}
+C {lab_pin.sym} -220 0 0 0 {name=l9 lab=vramp}
+C {lab_pin.sym} -180 -30 0 1 {name=l10 lab=common_source}
+C {lab_pin.sym} -180 0 0 1 {name=l11 lab=vdd}
+C {lab_pin.sym} -180 30 0 1 {name=l12 lab=mirror}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=M2 l=1u w=24u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=6.36p ad=4.56p ps=38.12u pd=25.52u}
+C {lab_pin.sym} 180 0 0 0 {name=l13 lab=vhold}
+C {lab_pin.sym} 220 -30 0 1 {name=l14 lab=common_source}
+C {lab_pin.sym} 220 0 0 1 {name=l15 lab=vdd}
+C {lab_pin.sym} 220 30 0 1 {name=l16 lab=stage1}
+T {Pair of 24 um2 each in moderate inversion, for offset sigma under 2 mV. Width is kept to 24 um because the hold side couples the moving common source into vhold.} -420 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 200 0 0 {name=M3 l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+C {lab_pin.sym} -220 200 0 0 {name=l17 lab=mirror}
+C {lab_pin.sym} -180 170 0 1 {name=l18 lab=mirror}
+C {lab_pin.sym} -180 200 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} -180 230 0 1 {name=l20 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=M4 l=4u w=7.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.55p ad=2.55p ps=15.68u pd=15.68u}
+C {lab_pin.sym} 180 200 0 0 {name=l21 lab=mirror}
+C {lab_pin.sym} 220 170 0 1 {name=l22 lab=stage1}
+C {lab_pin.sym} 220 200 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 220 230 0 1 {name=l24 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 200 0 0 {name=M5 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 380 200 0 0 {name=l25 lab=stage1}
+C {lab_pin.sym} 420 170 0 1 {name=l26 lab=stage1}
+C {lab_pin.sym} 420 200 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 420 230 0 1 {name=l28 lab=vss}
+T {Long mirror (32 um2, low gm) keeps its share of the offset small. M4 and the diode M5 together match M3.} -420 270 0 0 0.2 0.2 {}
+T {M5 takes 1/16 of the load current as a diode, which holds the first-stage gain near 25 at every common mode and so keeps the delay flat.} -420 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 0 0 0 {name=M7 l=2u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+C {lab_pin.sym} 680 0 0 0 {name=l29 lab=vbp}
+C {lab_pin.sym} 720 -30 0 1 {name=l30 lab=vdd}
+C {lab_pin.sym} 720 0 0 1 {name=l31 lab=vdd}
+C {lab_pin.sym} 720 30 0 1 {name=l32 lab=stage2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 200 0 0 {name=M6 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 680 200 0 0 {name=l33 lab=stage1}
+C {lab_pin.sym} 720 170 0 1 {name=l34 lab=stage2}
+C {lab_pin.sym} 720 200 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 720 230 0 1 {name=l36 lab=vss}
+T {M6 is a quarter of M3 at a quarter of its current (3.75 uA from M7), so it switches at the balanced stage1 level.} 560 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=M8 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 980 0 0 0 {name=l37 lab=stage2}
+C {lab_pin.sym} 1020 -30 0 1 {name=l38 lab=vdd}
+C {lab_pin.sym} 1020 0 0 1 {name=l39 lab=vdd}
+C {lab_pin.sym} 1020 30 0 1 {name=l40 lab=out}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 200 0 0 {name=M9 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 980 200 0 0 {name=l41 lab=stage2}
+C {lab_pin.sym} 1020 170 0 1 {name=l42 lab=out}
+C {lab_pin.sym} 1020 200 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 1020 230 0 1 {name=l44 lab=vss}
+T {Small output inverter, loaded by level_down only.} 900 360 0 0 0.2 0.2 {}
+C {capa.sym} -200 450 0 0 {name=C1 m=1 value=4f}
+C {lab_pin.sym} -200 420 0 0 {name=l45 lab=common_source}
+C {lab_pin.sym} -200 480 0 0 {name=l46 lab=vss}
+C {capa.sym} -100 450 0 0 {name=C2 m=1 value=2f}
+C {lab_pin.sym} -100 420 0 0 {name=l47 lab=tail_mid}
+C {lab_pin.sym} -100 480 0 0 {name=l48 lab=vss}
+C {capa.sym} 0 450 0 0 {name=C3 m=1 value=3f}
+C {lab_pin.sym} 0 420 0 0 {name=l49 lab=mirror}
+C {lab_pin.sym} 0 480 0 0 {name=l50 lab=vss}
+C {capa.sym} 100 450 0 0 {name=C4 m=1 value=3f}
+C {lab_pin.sym} 100 420 0 0 {name=l51 lab=stage1}
+C {lab_pin.sym} 100 480 0 0 {name=l52 lab=vss}
+C {capa.sym} 200 450 0 0 {name=C5 m=1 value=2f}
+C {lab_pin.sym} 200 420 0 0 {name=l53 lab=stage2}
+C {lab_pin.sym} 200 480 0 0 {name=l54 lab=vss}
+T {Wire load estimates, about 1 fF per 10 um of route} -200 510 0 0 0.2 0.2 {}
