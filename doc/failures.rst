@@ -42,17 +42,63 @@ half-size dummies were kept. The remaining bow, 0.24 to 0.26 mV after the
 best-fit line, fills the pedestal's 0.25 mV share. The NMOS switch turning off
 about 1 ns ahead of the PMOS is the likely cause and has not been addressed.
 
-2. Control logic
+2. Comparator
+=============
+
+2.1 Common-source device unmatched to the mirror
+------------------------------------------------
+
+With a w=2u l=0.5u common-source device against a w=4u l=2u mirror, the trip
+came 28 to 45 ns early with 17 ns of spread at tt. The static trip is the
+threshold difference over a gain that follows the common mode. The
+common-source device is now a quarter-size copy of the mirror diode, at the
+same length and current density.
+
+2.2 Plain mirror load
+---------------------
+
+A plain mirror gave a first-stage gain of 160 to 320 that followed the pair's
+source-drain voltage, so the delay rose with common mode (18 ns of spread at
+ss_hot). A diode of 1/16 of the load current on the output node holds the gain
+near 25.
+
+2.3 Single tail device
+----------------------
+
+With a 1/8 diode and one l=2u tail device, the tail current moved 3 % with the
+common source and the trip by 0.44 mV, which gave 22 ns of spread at ss_hot.
+Two stacked l=2u tail devices and a 1/16 diode brought it to 7.8 ns.
+
+2.4 Short mirror
+----------------
+
+A w=4u l=2u mirror gave an offset sigma of 2.65 mV over 20 samples. w=8u l=4u
+gives 1.8 mV over 50.
+
+2.5 Long mirror
+---------------
+
+A w=4u l=8u mirror needed 1.4 V of gate voltage, which pushed the diode-side
+input device into triode at low common mode, and the delay reached 450 ns at
+0.3 V. The mirror length is 4 um.
+
+2.6 Narrow input pair
+---------------------
+
+A w=16u l=1.5u pair of the same area raised the hold shift from 6.7 to 8.3 mV.
+The pair stays at w=24u l=1u.
+
+3. Control logic
 ================
 
-2.1 Held-start period in the testbench
+3.1 Held-start period in the testbench
 --------------------------------------
 
 The check of the 1000-clock period read its own timestamp in the process that
 wrote it and measured one clock. It now waits for the recorded track edge to
 change.
 
-2.2 Thresholds in the benches' control blocks
+3.2 Thresholds in the benches' control blocks
 ---------------------------------------------
 
 A ``let`` of ``vdd/2`` after ``tran`` picked up the node vector vdd and failed.

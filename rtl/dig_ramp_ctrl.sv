@@ -37,8 +37,11 @@ module dig_ramp_ctrl (
   logic [9:0] count;
   logic [9:0] frame;
 
+  logic       rearmed;
+
   wire tripped     = !cmp_sync[1];
   wire frame_ended = frame == 10'(FRAME_CLOCKS - 1);
+  wire begin_frame = phase == IDLE && start && (frame_ended || rearmed);
 
   // ---------------------------------------------------------------- comparator synchroniser
 
@@ -50,12 +53,18 @@ module dig_ramp_ctrl (
   // ---------------------------------------------------------------- conversion rate
 
   // Counts clocks from the start of the last track phase and rests at its
-  // end value, so that a held start repeats every FRAME_CLOCKS clocks.
+  // end value, so that a held start repeats every FRAME_CLOCKS clocks. A
+  // start that was low since the last conversion began starts at once.
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)                        frame <= 10'(FRAME_CLOCKS - 1);
-    else if (phase == IDLE && start && frame_ended)
-                                       frame <= '0;
-    else if (!frame_ended)             frame <= frame + 1'b1;
+    if (!rst_n)              frame <= 10'(FRAME_CLOCKS - 1);
+    else if (begin_frame)    frame <= '0;
+    else if (!frame_ended)   frame <= frame + 1'b1;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)              rearmed <= 1'b1;
+    else if (begin_frame)    rearmed <= 1'b0;
+    else if (!start)         rearmed <= 1'b1;
   end
 
   // ---------------------------------------------------------------- phases
@@ -74,7 +83,7 @@ module dig_ramp_ctrl (
     end else begin
       case (phase)
         IDLE: begin
-          if (start && frame_ended) begin
+          if (begin_frame) begin
             phase     <= TRACK;
             count     <= '0;
             code      <= '0;

@@ -12,21 +12,24 @@ from digramp import linearity, ngspice, trim, waveform
 ROOT = Path.cwd()
 
 CLOCK_PERIOD = 125e-9
-SLOT         = 1008 * CLOCK_PERIOD
-RESET_END    = 4 * CLOCK_PERIOD
+POWER_UP     = 1e-6
+RESET_END    = 16 * CLOCK_PERIOD
+FIRST_START  = 96
 SOURCE_OHMS  = 100e3
-
-# channel, input while tracking, input after the hold edge
-INPUTS = [(0, 0.85, 0.30),
-          (1, 0.35, 1.50),
-          (2, 0.60, 1.50)]
-
 TRACK_CLOCKS = 32
+
+# channel, input while tracking, input after the hold edge, clocks to the next start
+INPUTS = [(0, 0.85, 0.30, 340),
+          (1, 0.35, 1.50, 140),
+          (2, 0.60, 1.50, 240)]
 
 
 def start_time(slot):
-    # start and sel change on falling clock edges, away from the sampling edge
-    return RESET_END + 4 * CLOCK_PERIOD + slot * SLOT
+    # start and sel change on falling clock edges, away from the sampling edge;
+    # the first waits out the bias start-up, and each slot leaves about 60
+    # codes of room above the expected code
+    clocks = FIRST_START + sum(length for _, _, _, length in INPUTS[:slot])
+    return clocks * CLOCK_PERIOD
 
 
 def pwl(points):
@@ -46,7 +49,7 @@ def select_source(bit):
     # sel settles a clock ahead of each start
     points = ["0 0"]
     level = "0"
-    for slot, (channel, _, _) in enumerate(INPUTS):
+    for slot, (channel, _, _, _) in enumerate(INPUTS):
         change = start_time(slot) - 2 * CLOCK_PERIOD
         points.append(f"{change:.6g} {{{level}}}")
         level = "vdl" if (channel >> bit) & 1 else "0"
@@ -70,7 +73,7 @@ def deck(header, netlist, trim_code, stop):
     input_lines = "\n".join(
         f"vain{channel} ain{channel}_src 0 pwl({input_source(slot, tracked, after)})\n"
         f"rain{channel} ain{channel}_src ain{channel} {SOURCE_OHMS:g}"
-        for slot, (channel, tracked, after) in enumerate(INPUTS))
+        for slot, (channel, tracked, after, _) in enumerate(INPUTS))
     code_nodes = " ".join(f"code{bit}" for bit in range(9))
     saved = " ".join(f"v(code{bit})" for bit in range(9))
     return f"""* dig_ramp conversion bench
@@ -82,8 +85,10 @@ def deck(header, netlist, trim_code, stop):
 .param vdl={{vdd_logic}}
 
 * ---------------------------------------------------------------- supplies
-vdd      vdd       0 {{vdd}}
-vlogic   vdd_logic 0 {{vdd_logic}}
+* the run starts from a power-up ramp, not an operating point, because the
+* operating point of the whole converter does not converge
+vdd      vdd       0 pwl(0 0 {POWER_UP:.6g} {{vdd}})
+vlogic   vdd_logic 0 pwl(0 0 {POWER_UP:.6g} {{vdd_logic}})
 vref0    vramp0_src 0 0.25
 rref0    vramp0_src vramp0 1k
 
@@ -94,7 +99,8 @@ rain3 ain3_src ain3 {SOURCE_OHMS:g}
 
 * ---------------------------------------------------------------- control pins
 vclk     clk   0 pulse(0 {{vdl}} {CLOCK_PERIOD / 2:.6g} 1n 1n {CLOCK_PERIOD / 2 - 1e-9:.6g} {CLOCK_PERIOD:.6g})
-vrst     rst_n 0 pwl(0 0 {RESET_END:.6g} 0 {RESET_END + 1e-9:.6g} {{vdl}})
+vrst     rst_n 0 pwl(0 0 {POWER_UP:.6g} {{vdl}} {POWER_UP + 10e-9:.6g} 0
++                    {RESET_END:.6g} 0 {RESET_END + 1e-9:.6g} {{vdl}})
 vstart   start 0 pwl({start_source()})
 vsel0    sel0  0 pwl({select_source(0)})
 vsel1    sel1  0 pwl({select_source(1)})
@@ -114,11 +120,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ready) {saved} i(vdd) i(vlogic)
-tran 10n {stop:.6g}
+tran 10n {stop:.6g} uic
 wrdata conversion.txt v(ready) {saved}
-let pvdd = -mean(i(vdd)) * supply
-let plogic = -mean(i(vlogic)) * logic_supply
-let power_mw = (pvdd + plogic) * 1e3
+meas tran ivdd avg i(vdd) from={RESET_END:.6g} to={stop:.6g}
+meas tran ilogic avg i(vlogic) from={RESET_END:.6g} to={stop:.6g}
+let power_mw = -(ivdd * supply + ilogic * logic_supply) * 1e3
 echo "power_mw = $&power_mw"
 .endc
 .end
@@ -149,8 +155,7 @@ def main():
     print(f"trim_code = {trim_code}")
     print(f"slope_mv_us = {slope:.4f}")
 
-    # the last conversion gets room for codes up to about 300
-    stop = start_time(len(INPUTS) - 1) + 340 * CLOCK_PERIOD
+    stop = start_time(len(INPUTS))
     stage_logic(workdir)
     figures = ngspice.run(deck(header, netlist, trim_code, stop), workdir, "conversion")
     table = waveform.read_wrdata(workdir / "conversion.txt", until=stop)
@@ -161,7 +166,7 @@ def main():
         raise waveform.WaveformError(f"{len(codes)} conversions finished, expected {len(INPUTS)}")
 
     points = []
-    for (time, code), (channel, tracked, _) in zip(codes, INPUTS):
+    for (time, code), (channel, tracked, _, _) in zip(codes, INPUTS):
         print(f"code_ain{channel} = {code}")
         points.append((tracked, code))
     print(f"mid_error_lsb = {abs(linearity.mid_error(points)):.4f}")

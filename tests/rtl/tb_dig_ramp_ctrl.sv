@@ -99,22 +99,25 @@ module tb_dig_ramp_ctrl;
           underflow === 1'b0 && en === 4'd0 && track === 1'b0 && reset === 1'b1);
   endtask
 
-  // Start one conversion and wait for ready. start is held until the track
-  // phase begins, since a conversion starts only once the frame has ended.
+  // Start one conversion and wait for ready. start was low since the last
+  // conversion began, so the track phase must follow at the next clock.
   task automatic convert(input string name, input real volts, input logic [1:0] channel,
                          input int want_code, input bit want_over, input bit want_under);
     int want_ready;
+    int start_edge;
     bit seen = 0;
     vin = volts;
     cmp = vin >= VRAMP0;
     sel = channel;
     @(negedge clk) start = 1'b1;
+    start_edge = edges;
     for (int i = 0; i < 1100 && !seen; i++) begin
       @(negedge clk);
       seen = track;
     end
     start = 1'b0;
     check({name, ": track starts"}, seen);
+    check({name, ": track at the next clock"}, track_rise == start_edge + 1);
     seen = 0;
     for (int i = 0; i < 600 && !seen; i++) begin
       @(negedge clk);
