@@ -13,7 +13,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 # ngspice reports most faults on stdout and still exits 0
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation interrupted|timestep too small|"
                    r"no such vector|is not available|could not find|unknown subckt|"
-                   r"measure .* failed",
+                   r"^\s*meas(ure)?\s.*\bfailed",
                    re.IGNORECASE)
 
 

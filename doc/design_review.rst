@@ -119,9 +119,11 @@ The table below lists the cases of the second reading and what became of them.
        voltage across it. A leaky or stuck switch gave correct codes, and
        200 pA on 2 pF moves a 1.45 V sample by 6 mV over 60 us.
      - serious
-     - The conversion bench moves each input across the range one clock
-       after its hold edge. The track_hold bench samples 1.45 V and drives the
-       input to 0.3 V for 64 us at every corner, 85 C included.
+     - The conversion bench moves each input across the range three clocks
+       after its hold edge, which the mux (off during conversion) and the
+       hold switch must both block. The track_hold bench keeps the mux on,
+       samples 1.45 V and drives the input to 0.3 V for 64 us at every
+       corner, 85 C included, so the hold switch alone stands the voltage.
      - rows hold_droop and conversion_corners
    * - S2
      - The start-up figure measured settling to the bias's own final value,

@@ -1,0 +1,106 @@
+Bias start-up from supply ramps of 1 us and 100 us
+* ---------------------------------------------------------------- startup.sp
+* Bias start-up time and live reference current
+* ----------------------------------------------------------------
+
+.param fast_ramp = 1u
+.param slow_ramp = 100u
+.csparam fast_ramp = {fast_ramp}
+.csparam slow_ramp = {slow_ramp}
+
+* ---------------------------------------------------------------- supplies
+vfast       fast_supply 0 pwl(0 0 {fast_ramp} {vdd})
+rfast       fast_supply vdd_fast 10
+cfast       vdd_fast 0 100p
+vslow       slow_supply 0 pwl(0 0 {slow_ramp} {vdd})
+rslow       slow_supply vdd_slow 10
+cslow       vdd_slow 0 100p
+vlive       live_supply 0 {vdd}
+rlive       live_supply vdd_live 10
+clive       vdd_live 0 100p
+
+* ---------------------------------------------------------------- bias under test, three copies
+xbias_fast  vdd_fast 0 vbp_fast vbpc_fast bias
+xbias_slow  vdd_slow 0 vbp_slow vbpc_slow bias
+xbias_live  vdd_live 0 vbp_live vbpc_live bias
+
+* Only the live copy is steered to the running state, so its operating point
+* is the reference that both ramps must reach.
+.nodeset v(vbp_live)={vdd - 1.2}
+
+* ---------------------------------------------------------------- loads on vbp and vbpc
+* ramp sources at trim code 10
+xsource_fast  vdd_fast vbp_fast vbpc_fast vdd_fast 0 vdd_fast 0 vdd_fast ramp_fast ramp_source
+xsource_slow  vdd_slow vbp_slow vbpc_slow vdd_slow 0 vdd_slow 0 vdd_slow ramp_slow ramp_source
+xsource_live  vdd_live vbp_live vbpc_live vdd_live 0 vdd_live 0 vdd_live ramp_live ramp_source
+* the ramp is held in reset at its start voltage, as it is at power-up
+xcap_fast   ramp_fast start_fast vdd_fast 0 ramp_cap
+xcap_slow   ramp_slow start_slow vdd_slow 0 ramp_cap
+xcap_live   ramp_live start_live vdd_live 0 ramp_cap
+rstart_fast start start_fast 1k
+rstart_slow start start_slow 1k
+rstart_live start start_live 1k
+vstart      start 0 0.25
+
+xcomparator_fast  vdd_fast 0 ramp_fast hold vbp_fast vbpc_fast out_fast comparator
+xcomparator_slow  vdd_slow 0 ramp_slow hold vbp_slow vbpc_slow out_slow comparator
+xcomparator_live  vdd_live 0 ramp_live hold vbp_live vbpc_live out_live comparator
+vhold       hold 0 0.9
+
+* ---------------------------------------------------------------- reference probes
+* A copy of the bias reference unit, its drain held 1.2 V below the supply as
+* the diode's own drain is.
+xprobe_fast drain_fast vbp_fast vdd_fast vdd_fast sg13_hv_pmos w=2u l=2u ng=1 m=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xprobe_slow drain_slow vbp_slow vdd_slow vdd_slow sg13_hv_pmos w=2u l=2u ng=1 m=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xprobe_live drain_live vbp_live vdd_live vdd_live sg13_hv_pmos w=2u l=2u ng=1 m=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+vprobe_fast vdd_fast drain_fast 1.2
+vprobe_slow vdd_slow drain_slow 1.2
+vprobe_live vdd_live drain_live 1.2
+
+.control
+set num_threads=1
+
+* ---------------------------------------------------------------- live operating point
+op
+let live_current = -i(vprobe_live)
+set live_value = "$&live_current"
+
+* ---------------------------------------------------------------- both ramps
+tran 20n 140u 0 50n
+let live = $live_value
+let fast = -i(vprobe_fast)
+let slow = -i(vprobe_slow)
+meas tran fast_final find fast at=139.9u
+meas tran slow_final find slow at=139.9u
+
+* last time outside the 2 % band, counted from the supply reaching its value
+let fast_outside = abs(fast - fast_final) gt 0.02 * abs(fast_final)
+let slow_outside = abs(slow - slow_final) gt 0.02 * abs(slow_final)
+let fast_settle = vecmax(time * fast_outside) - fast_ramp
+let slow_settle = vecmax(time * slow_outside) - slow_ramp
+let worse = fast_settle
+if slow_settle gt fast_settle
+  let worse = slow_settle
+end
+if worse lt 0
+  let worse = 0
+end
+
+* A ramp that leaves the bias in its zero-current state ends away from the
+* live current. settle_us is then left undefined, so the run errors out.
+let fast_error = abs(fast_final / live - 1)
+let slow_error = abs(slow_final / live - 1)
+if fast_error le 0.02
+  if slow_error le 0.02
+    let settle_us = worse * 1e6
+  end
+end
+
+let iref_ua = live * 1e6
+echo "iref_ua = $&iref_ua"
+echo "settle_us = $&settle_us"
+.endc
+.end

@@ -1,0 +1,109 @@
+# ---------------------------------------------------------------- ramp.py
+# Trimmed ramp linearity and slope bench
+# ----------------------------------------------------------------
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from digramp import ngspice, trim, waveform
+
+LOW, HIGH, END = 0.3, 1.5, 1.6
+
+# a 20 mV/us ramp reaches 1.6 V 67.5 us after its release
+STOP           = trim.RELEASE + 75e-6
+
+DECK = """\
+Trimmed ramp from vramp0 to 1.6 V
+.include {header}
+.include {netlist}
+{comparator_include}
+vsupply   supply 0 {{vdd}}
+rsupply   supply vdd 1
+
+xbias     vdd 0 vbp vbpc bias
+xsource   vdd vbp vbpc trim_h0 trim_h1 trim_h2 trim_h3 trim_h4 vramp ramp_source
+xcap      vramp vramp0 reset_h 0 ramp_cap
+{load}
+
+* trim groups are on while their pin is low
+{trim_sources}
+
+vstart    start 0 {start}
+rstart    start vramp0 1k
+vreset    reset_h 0 pwl(0 {{vdd}} {release:.6g} {{vdd}} {fall:.6g} 0)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+tran 10n {stop:.6g} 0 50n
+wrdata {waveform} v(vramp)
+.endc
+.end
+"""
+
+
+def ramp_deck(code, header, netlist, waveform_path):
+    comparator_include, load = trim.ramp_load(netlist)
+    return DECK.format(header=header, netlist=netlist, comparator_include=comparator_include,
+                       load=load, trim_sources=trim.trim_sources(code),
+                       start=trim.START_VOLTAGE, release=trim.RELEASE,
+                       fall=trim.RELEASE + 20e-9, stop=STOP, waveform=waveform_path.name)
+
+
+# ---------------------------------------------------------------- measurement
+
+def linearity(time, voltage, low=LOW, high=HIGH):
+    """Largest deviation from the line through the low and high crossings, and the slope.
+
+    Returns (deviation in V, slope in V/s). The ramp must rise through both levels.
+    """
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    t_low = waveform.crossing(time, voltage, low, edge="rise")
+    t_high = waveform.crossing(time, voltage, high, edge="rise", after=t_low)
+    slope = (high - low) / (t_high - t_low)
+    inside = (time > t_low) & (time < t_high)
+    if np.count_nonzero(inside) < 10:
+        raise waveform.WaveformError("too few samples between the ramp's end points")
+    line = low + slope * (time[inside] - t_low)
+    return float(np.max(np.abs(voltage[inside] - line))), slope
+
+
+def main():
+    workdir = Path(os.environ.get("SIGNOFF_DIR", "build/ramp")).resolve()
+    header, netlist = ngspice.header_and_netlist()
+
+    # untrimmed slope, halfway between the two reference codes
+    slopes = {}
+    code, slope = trim.search(workdir, slopes)
+    for reference in trim.REFERENCE_CODES:
+        if reference not in slopes:
+            slopes[reference] = trim.measure_slope(workdir, reference)
+    untrimmed = np.mean([slopes[reference] for reference in trim.REFERENCE_CODES])
+
+    waveform_path = workdir / "ramp.txt"
+    waveform_path.unlink(missing_ok=True)
+    ngspice.run(ramp_deck(code, header, netlist, waveform_path), workdir, "ramp")
+    table = waveform.read_wrdata(waveform_path, until=STOP)
+    time, voltage = table[next(iter(table))], waveform.signal(table, "vramp")
+    waveform.crossing(time, voltage, END, edge="rise")
+    deviation, ramp_slope = linearity(time, voltage)
+
+    print(f"trim_code = {code}")
+    print(f"search_slope_mv_us = {slope:.4f}")
+    print(f"slope_mv_us = {ramp_slope * 1e-3:.4f}")
+    print(f"linearity_mv = {deviation * 1e3:.4f}")
+    print(f"untrimmed_ratio = {untrimmed / trim.TARGET_SLOPE:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.NgspiceError, waveform.WaveformError, trim.TrimError, ValueError) as error:
+        print(f"ramp: {error}", file=sys.stderr)
+        sys.exit(1)

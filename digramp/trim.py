@@ -1,0 +1,132 @@
+# ---------------------------------------------------------------- trim.py
+# Successive-approximation search for the ramp trim
+# ----------------------------------------------------------------
+
+import re
+from pathlib import Path
+
+from digramp import ngspice
+
+TARGET_SLOPE        = 20.0                # mV/us
+TOP_CODE            = 31
+REFERENCE_CODES     = (10, 11)            # 0.4 uA at tt lies halfway between them
+
+START_VOLTAGE       = 0.25
+RELEASE             = 1e-6
+WINDOW              = (1.5e-6, 4.5e-6)
+COMPARATOR_ESTIMATE = 100e-15             # pair device and route, without a netlist
+
+# vhold sits above the ramp's end, so the comparator loads the ramp as it does
+# before a trip, with its ramp-side device on
+HOLD_VOLTAGE        = 2.0
+
+DECK = """\
+Ramp slope at trim code {code}
+.include {header}
+.include {netlist}
+{comparator_include}
+vsupply   supply 0 {{vdd}}
+rsupply   supply vdd 1
+
+xbias     vdd 0 vbp vbpc bias
+xsource   vdd vbp vbpc trim_h0 trim_h1 trim_h2 trim_h3 trim_h4 vramp ramp_source
+xcap      vramp vramp0 reset_h 0 ramp_cap
+{load}
+
+* trim groups are on while their pin is low
+{trim_sources}
+
+vstart    start 0 {start}
+rstart    start vramp0 1k
+vreset    reset_h 0 pwl(0 {{vdd}} {release:.6g} {{vdd}} {fall:.6g} 0)
+
+.control
+set num_threads=1
+tran 10n {stop:.6g}
+meas tran first find v(vramp) at={t1:.6g}
+meas tran last find v(vramp) at={t2:.6g}
+let slope_mv_per_us = (last - first) / {span_us:.6g} * 1000
+echo "slope_mv_per_us = $&slope_mv_per_us"
+.endc
+.end
+"""
+
+COMPARATOR_LOAD = """\
+xcomparator vdd 0 vramp vhold vbp vbpc comparator_out comparator
+vhold     hold 0 {hold}
+rhold     hold vhold 10k
+chold     vhold 0 2p""".format(hold=HOLD_VOLTAGE)
+
+ESTIMATE_LOAD = f"cload     vramp 0 {COMPARATOR_ESTIMATE:.3g}"
+
+
+class TrimError(RuntimeError):
+    pass
+
+
+def defines_comparator(netlist):
+    text = Path(netlist).read_text()
+    return re.search(r"^\s*\.subckt\s+comparator\b", text, re.IGNORECASE | re.MULTILINE) is not None
+
+
+def trim_sources(code):
+    return "\n".join(
+        f"vtrim{bit}    trim_h{bit} 0 {{{'0' if (code >> bit) & 1 else 'vdd'}}}" for bit in range(5))
+
+
+def ramp_load(netlist):
+    """The comparator (or its estimate) on vramp, and any include it needs."""
+    if defines_comparator(netlist):
+        return "", COMPARATOR_LOAD
+    built = Path.cwd() / "build/xschem/comparator.spice"
+    if built.is_file():
+        return f".include {built}", COMPARATOR_LOAD
+    return "", ESTIMATE_LOAD
+
+
+def ramp_deck(code, header, netlist):
+    comparator_include, load = ramp_load(netlist)
+    t1, t2 = WINDOW
+    return DECK.format(code=code, header=header, netlist=netlist,
+                       comparator_include=comparator_include, load=load,
+                       trim_sources=trim_sources(code), start=START_VOLTAGE,
+                       release=RELEASE, fall=RELEASE + 20e-9, stop=t2 + 0.1e-6,
+                       t1=t1, t2=t2, span_us=(t2 - t1) * 1e6)
+
+
+def measure_slope(workdir: Path, code: int) -> float:
+    """Slope of the ramp in mV/us at one trim code, from a short transient."""
+    if not 0 <= code <= TOP_CODE:
+        raise ValueError(f"trim code {code} is outside 0 to {TOP_CODE}")
+    header, netlist = ngspice.header_and_netlist()
+    figures = ngspice.run(ramp_deck(code, header, netlist), Path(workdir), f"trim_code{code:02d}")
+    if "slope_mv_per_us" not in figures:
+        raise TrimError(f"code {code}: the deck printed no slope")
+    return figures["slope_mv_per_us"]
+
+
+def search(workdir: Path, slopes: dict | None = None) -> tuple[int, float]:
+    """Lowest-slope trim code not below 20 mV/us, and its slope in mV/us.
+
+    The slope rises with the code, so each step halves the range of codes.
+    Every slope measured is left in slopes (code -> mV/us) when one is given.
+    """
+    slopes = {} if slopes is None else slopes
+
+    def slope(code):
+        if code not in slopes:
+            slopes[code] = measure_slope(workdir, code)
+        return slopes[code]
+
+    if slope(TOP_CODE) < TARGET_SLOPE:
+        raise TrimError(f"code {TOP_CODE} gives {slopes[TOP_CODE]:.3f} mV/us, "
+                        f"below {TARGET_SLOPE} mV/us")
+
+    low, high = 0, TOP_CODE
+    while low < high:
+        middle = (low + high) // 2
+        if slope(middle) >= TARGET_SLOPE:
+            high = middle
+        else:
+            low = middle + 1
+    return low, slope(low)

@@ -1,0 +1,92 @@
+# ---------------------------------------------------------------- test_ramp.py
+# Tests of the ramp linearity measurement and the trim search
+# ----------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from digramp import trim, waveform
+from digramp.benches import ramp
+
+SLOPE = 20e3
+
+
+def bowed_ramp(curvature, stop=80e-6):
+    time = np.linspace(0, stop, 16001)
+    return time, 0.25 + SLOPE * time + curvature * time ** 2
+
+
+# ---------------------------------------------------------------- linearity
+
+@pytest.mark.parametrize("curvature", [2e6, -2e6])
+def test_bow_of_a_parabola(curvature):
+    time, voltage = bowed_ramp(curvature)
+    deviation, slope = ramp.linearity(time, voltage)
+    t_low = waveform.crossing(time, voltage, 0.3)
+    t_high = waveform.crossing(time, voltage, 1.5)
+    assert deviation == pytest.approx(abs(curvature) * (t_high - t_low) ** 2 / 4, rel=1e-3)
+    assert slope == pytest.approx(1.2 / (t_high - t_low), rel=1e-9)
+
+
+def test_straight_ramp_has_no_bow():
+    time, voltage = bowed_ramp(0.0)
+    deviation, slope = ramp.linearity(time, voltage)
+    assert deviation < 1e-9
+    assert slope == pytest.approx(SLOPE, rel=1e-6)
+
+
+def test_falling_ramp_fails():
+    time, voltage = bowed_ramp(0.0)
+    with pytest.raises(waveform.WaveformError):
+        ramp.linearity(time, 1.85 - voltage + 0.25)
+
+
+def test_ramp_that_stops_short_fails():
+    time, voltage = bowed_ramp(0.0, stop=40e-6)
+    with pytest.raises(waveform.WaveformError):
+        ramp.linearity(time, voltage)
+
+
+# ---------------------------------------------------------------- trim search
+
+def fake_slopes(monkeypatch, slope_of_code):
+    runs = []
+
+    def measure(workdir, code):
+        runs.append(code)
+        return slope_of_code(code)
+
+    monkeypatch.setattr(trim, "measure_slope", measure)
+    return runs
+
+
+def test_search_finds_lowest_code_at_or_above_target(monkeypatch, tmp_path):
+    runs = fake_slopes(monkeypatch, lambda code: 12.0 + 0.5 * code)
+    code, slope = trim.search(tmp_path)
+    assert (code, slope) == (16, 20.0)
+    assert len(set(runs)) <= 7
+
+
+def test_search_does_not_take_a_code_below_target(monkeypatch, tmp_path):
+    fake_slopes(monkeypatch, lambda code: 12.01 + 0.5 * code)
+    code, slope = trim.search(tmp_path)
+    assert code == 16
+    assert slope >= trim.TARGET_SLOPE
+    assert 12.01 + 0.5 * (code - 1) < trim.TARGET_SLOPE
+
+
+@pytest.mark.parametrize("expected", [0, 1, 30, 31])
+def test_search_reaches_both_ends(monkeypatch, tmp_path, expected):
+    fake_slopes(monkeypatch, lambda code: 20.0 + 0.6 * (code - expected))
+    assert trim.search(tmp_path)[0] == expected
+
+
+def test_search_fails_when_top_code_is_too_slow(monkeypatch, tmp_path):
+    fake_slopes(monkeypatch, lambda code: 10.0 + 0.3 * code)
+    with pytest.raises(trim.TrimError):
+        trim.search(tmp_path)
+
+
+def test_measure_slope_refuses_codes_outside_the_trim(tmp_path):
+    with pytest.raises(ValueError):
+        trim.measure_slope(tmp_path, 32)
