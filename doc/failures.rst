@@ -104,3 +104,70 @@ change.
 A ``let`` of ``vdd/2`` after ``tran`` picked up the node vector vdd and failed.
 Thresholds are now set before the transient, and only the needed nodes are
 saved. Comparisons in ``.control`` use ``gt`` because ``>`` redirects output.
+
+4. Bias and ramp
+===============
+
+4.1 Ramp source of single-unit stacks
+-------------------------------------
+
+The first ramp source built each of its 49.5 units as its own stack of 13
+series devices, 718 devices in all. The operating point with the bias did not
+converge in ten minutes, and the whole converter ran six times slower than
+with a compact source. Each group is now one series stack of 16-unit devices,
+85 devices in all, and the operating point takes 3 s.
+
+4.2 Trim switch at the output
+-----------------------------
+
+With the trim switch between the cascode and iout, the switch entered triode
+above about 1.1 V and joined its group node to the ramp, which gave a 0.1 %
+slope step and 0.16 mV of bow at tt. The switch now sits between the stack and
+its cascode, and the bow is 0.02 mV.
+
+4.3 Start-up bleeder
+--------------------
+
+A bleeder of three 0.3/10 PMOS with their gates on vss out-drove the start-up
+pull-down at ff, -40 C, 3.6 V. The kick node stuck at 1.4 V and the reference
+read 5.78 uA against 4.83 uA. A diode-connected two-device stack with a
+pull-down of half the size of the core's NMOS replaced it.
+
+4.4 Start-up device into vbn
+----------------------------
+
+A start-up device sourcing current into vbn took 6 us to start the core at
+ss_cold from a 1 us supply ramp. It now pulls vbp down to vss, and start-up
+takes 1.1 us.
+
+4.5 Start-up deck with loads ahead of the supply
+------------------------------------------------
+
+With the ramp loads held at 1 V while the supply was still at 0 V, forward
+junctions gave NaN and the operating point failed at ss_cold. The ramp is now
+held in reset through ramp_cap, and each supply has 10 Ohm and 100 pF.
+
+4.6 Comparator load during the trim search
+------------------------------------------
+
+With vhold at 1.6 V, the comparator's input capacitance changed near its trip
+and added bow to the ramp. The search and the ramp bench hold vhold at 2.0 V,
+above the ramp's end, where the comparator loads the ramp as it does before a
+trip.
+
+4.7 Symbol pin directions
+-------------------------
+
+xschem exited with code 10 and no message when a symbol's pin directions did
+not match the schematic's port pins. Every ramp_source port is now inout.
+
+5. Whole converter
+==================
+
+5.1 Operating point of the whole converter
+------------------------------------------
+
+The operating point of the joined converter did not converge in ten minutes
+(dynamic gmin stepping, with the first ramp source). The conversion bench now
+starts from a 1 us supply ramp with ``uic`` and resets the logic once the
+rails are up, as a part powers up.
