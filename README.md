@@ -1,0 +1,172 @@
+# Dig-Ramp
+
+Dig-Ramp is a 9-bit single-slope analog-to-digital converter for the housekeeping inputs of a sub-GHz transceiver on IHP SG13G2. It converts the RSSI detector, a battery divider and an on-chip temperature node at 8 kS/s. The analog section runs on sg13_hv devices from a 3.0 to 3.6 V rail, and the control logic on sg13g2_stdcell from 1.08 to 1.32 V, from -40 to 85 C.
+
+A four-input mux selects the channel, and a bottom-plate track-and-hold samples it on 2 pF for 32 clocks. A trimmed, cascoded PMOS current source then charges a 20 pF ramp capacitor from the 0.25 V start voltage at 2.5 mV (1 LSB) for each 125 ns clock. The control logic counts clocks until the comparator reports that the ramp has passed the held input, and stores the count as the code. Linearity rests on the ramp source's output resistance and on a comparator whose delay does not change with common mode. The comparator takes the ramp on the diode side of its mirror load and the held input on the output side, so its first-stage output starts near vss and swings the same distance at every input.
+
+```
+ ain0..ain3 ─► mux4 ─► track_hold ─► vhold ─► (output side) ┐
+                                                           comparator ─► level_down ─► cmp ─┐
+ vramp0 ─► ramp_cap ─► vramp ─────────► (diode side) ──────┘   ▲                            │
+              ▲ reset      ▲ iramp                             │ vbp                        ▼
+              │        ramp_source ◄── bias ───────────────────┘            dig_ramp_ctrl (SV, 1.2 V)
+              │            ▲ trim[4:0]                                      │ code[8:0], ready,
+   level_shifter x11 ◄─────┴──── mux enables, track, reset ◄────────────────┘ overflow, underflow
+```
+
+## 1. Pins
+
+The IP has the pins below. Digital pins are on the 1.2 V rail.
+
+| pin | direction | range | function |
+|---|---|---|---|
+| vdd, vss | supply | 3.0 to 3.6 V | analog rail |
+| vdd_logic | supply | 1.08 to 1.32 V | control logic and level-shifter inputs, independent of vdd |
+| ain0 to ain3 | in | 0.3 to 1.5 V | RSSI, battery divider, temperature, spare; source impedance 100 kOhm or less |
+| vramp0 | in | 0.25 V | ramp start voltage |
+| clk | in | 8 MHz | conversion clock |
+| rst_n | in | | asynchronous reset, active low |
+| start | in | | high at a clock edge starts a conversion; held high, conversions repeat every 1000 clocks |
+| sel[1:0] | in | | channel, sampled at start |
+| trim[4:0] | in | | ramp current trim, set per part and temperature (section 3.3) |
+| code[8:0] | out | | result, valid while ready is high |
+| ready | out | | rises at the comparator trip, at count 511, or after the hold clock on underflow |
+| overflow | out | | no trip by count 511; code reads 511 |
+| underflow | out | | the input lies below the ramp start; code reads 0 |
+
+## 2. Operation
+
+### 2.1 Conversion
+
+A conversion runs through the phases below. The comparator output is synchronised by two flip-flops, and the code is the count at the synchronised trip less those two clocks, clamped at 0, so an input of vramp0 plus k LSB reads k.
+
+| phase | clocks | track | reset | counter |
+|---|---|---|---|---|
+| idle | until start | 0 | 1 | held at 0 |
+| track | 32 | 1 | 1 | 0 |
+| hold | 1 | 0 | 1 | 0, synchronised cmp sampled |
+| convert | up to 514 | 0 | 0 | counts up |
+| done | 1 | 0 | 1 | code stored, ready high |
+
+The mux stays on through the hold clock and is switched off for the conversion. ready, the code and the flags hold until the next track phase begins. A start that was low since the last conversion began starts the next one at the following clock edge. A start held high repeats conversions every 1000 clocks, which gives 8 kS/s.
+
+### 2.2 Out-of-range inputs
+
+An input below the ramp start leaves the comparator tripped before the ramp is released. The logic sees this in the hold clock, stores 0 with underflow and runs no conversion. An input above the ramp's end gives 511 with overflow after 514 convert clocks.
+
+### 2.3 Trim
+
+The ramp slope spreads with process, supply and temperature, and trim[4:0] sets it. The trim multiplies the untrimmed current by 0.64 to 1.70 in steps of 5.5 % or less, and a group is on while its trim bit is 1. The code that gives the lowest slope not below 20 mV/us is the right one.
+
+One setting holds only over a narrow temperature span, because the bias current follows temperature. Between ss_hot (85 C) and ss_cold (-40 C) the untrimmed slope falls from 0.893 to 0.740 of nominal (ramp bench, schematic), about 0.15 % per kelvin. A part trimmed to 20.0 mV/us drops below 19.5 mV/us, where inputs near 1.5 V overflow, after it cools by about 15 K, and its codes read about 0.15 % low for each kelvin it warms. The trim must therefore be set again whenever the die temperature has moved by 10 K or more since the last trim. The following procedure uses the spare input.
+
+1. Apply a known voltage near the top of the range (for example 1.45 V) to ain3.
+2. Convert it with trim codes chosen by successive approximation, from the top bit down.
+3. Keep the lowest code for which the result is at or below the ideal code, 480 for 1.45 V.
+
+Every figure in section 4 is taken after the trim has been set at that corner, by the benches' own successive-approximation search on the ramp alone.
+
+## 3. Design
+
+Each leaf block is an xschem schematic in xschem/, with the reason for each device size beside it. spice/dig_ramp_analog.spice joins the leaves and the eleven level shifters by hand. rtl/dig_ramp_ctrl.sv is the control logic, and spice/dig_ramp_logic.spice places it in ngspice through d_cosim and Icarus, behind kit standard-cell buffers.
+
+The blocks and their budgets are listed below.
+
+| block | content | budget |
+|---|---|---|
+| bias | beta multiplier with an rppd resistor and a start-up path | 5 uA reference, settles within 10 us |
+| comparator | PMOS pair with its n-well on vdd, NMOS mirror load, long-channel tail, NMOS common-source stage, inverter | 100 ns delay, 15 ns spread over 0.3 to 1.5 V, 2 mV offset sigma, 80 uA |
+| ramp_source | cascoded PMOS units, a base and five binary trim groups | 0.4 uA, 1 GOhm up to 1.6 V |
+| ramp_cap | 20 pF cap_cmim, NMOS reset switch to vramp0 | settles to 0.1 mV in 3 us |
+| track_hold | 2 pF cap_cmim, bottom plate on vss, transmission gate with half-size dummies | 0.25 mV settling, pedestal bow and droop |
+| mux4 | four transmission gates | 5 kOhm or less |
+| level_shifter | cross-coupled PMOS, NMOS pull-downs from the 1.2 V side | 20 ns, no static current |
+| level_down | inverter on vdd_logic | 10 ns |
+
+## 4. Results
+
+All figures below come from one sign-off run, `signoff run signoff/dig_ramp.toml` on commit fd42267, on the schematic netlists with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and no figure comes from the model, which is not built yet.
+
+### 4.1 Specification rows
+
+The table gives each row of the specification with its figure at each corner of section 4.4 at which the row applies.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | status |
+|---|---|---|---|---|---|---|
+| conversion_typical, middle code against the line (LSB) | 1 | 0.5 | | | | met |
+| conversion_corners (LSB) | 2 | 0.5 | 0.5 | 1.0 | 0.0 | met |
+| power_typical (mW) | 1.2 | 0.145 | | | | met |
+| comparator_delay_spread (ns) | 30 | 0.44 | 7.85 | 0.66 | 1.16 | met |
+| comparator_offset_sigma, 50 samples (mV) | 3 | 1.81 | | | | met |
+| ramp_linearity (mV) | 1.25 | 0.021 | 0.045 | 0.029 | 0.026 | met |
+| bias_startup (us) | 20 | 0.14 | 0.58 | 0.41 | 0.15 | met |
+| logic_reset, unknown outputs | 0 | 0 | | | | met |
+| comparator_noise, .noise estimate (mV rms, stretch) | 0.5 | 0.025 | 0.028 | 0.022 | 0.022 | met |
+| model_inl, model_dnl, model_agreement, model_sndr | | | | | | not measured |
+| logic_bench and the six flow rows | | | | | | not measured |
+
+The noise figure is an estimate from .noise at the trip point, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+### 4.2 Conversions and trim
+
+The conversion bench converts 0.85, 0.35 and 0.6 V on ain0 to ain2 through 100 kOhm after a trim search on the ramp alone. Each input moves across the range three clocks after its hold edge. The table gives the codes and the trim.
+
+| corner | trim code | slope (mV/us) | untrimmed slope / 20 mV/us | code at 0.85 V | code at 0.35 V | code at 0.6 V |
+|---|---|---|---|---|---|---|
+| tt | 11 | 20.53 | 1.009 | 236 | 39 | 138 |
+| ss_hot | 14 | 20.02 | 0.892 | 241 | 40 | 141 |
+| ss_cold | 21 | 20.10 | 0.740 | 240 | 40 | 141 |
+| ff_cold | 7 | 20.42 | 1.161 | 238 | 40 | 139 |
+
+### 4.3 Rows of the project's own
+
+The project adds the rows below, which cover the design review's cases.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| level_shifter_delay at vdd 3.6 V (ns) | 20 | 1.10 | 1.87 | 1.38 | 0.72 |
+| bias_current, live operating point (uA) | 3.1 to 7.5 | 5.01 | 5.13 | 3.67 | 4.80 |
+| hold_droop, 1.45 V held for 64 us (mV) | 0.25 | 0.000 | 0.017 | 0.000 | 0.001 |
+| hold_settle, 1.2 V step from 100 kOhm (mV) | 0.25 | 0.036 | 0.051 | 0.035 | 0.059 |
+
+A droop of 0.000 mV is below the bench's 1 uV resolution. The track-and-hold's pedestal bows by 0.24 to 0.26 mV against the input after its best-fit line (hand runs of the track-and-hold at five inputs from 0.3 to 1.5 V, at each corner), which fills the share that the INL budget gives it.
+
+Some blocks were also run by hand, outside sign-off, at crossings that the locked corners do not cover. The level shifter switched in 1.15 ns at sf, -40 C with 1.08 V logic against 3.6 V. The track-and-hold settled to 0.068 mV with 0.025 mV of droop at ff, 3.0 V, 85 C. The comparator's delay spread was 5.4 ns at ff, 3.0 V, 85 C. The untrimmed slope stayed within 0.74 to 1.39 of nominal over fifteen corners and crossings, passives at both extremes included. The conversion, offset and noise benches have not been run at the crossings.
+
+### 4.4 Corners
+
+The corners are given below. The logic rail is the corner's vdd_logic.
+
+| corner | process | vdd (V) | temperature (C) | res, cap, hbt | vdd_logic (V) |
+|---|---|---|---|---|---|
+| tt | tt | 3.3 | 27 | typical | 1.20 |
+| ss_hot | ss | 3.0 | 85 | wcs | 1.08 |
+| ss_cold | ss | 3.0 | -40 | wcs | 1.08 |
+| ff_cold | ff | 3.6 | -40 | bcs | 1.32 |
+
+### 4.5 Not yet measured
+
+The model and its rows, the control logic's bench against the model, the OpenROAD flow of the logic, the layouts of the comparator, bias and ramp source, the planted faults and the project's own rule scripts are not built yet. signoff/pending lists each of them with its reason.
+
+## 5. Build and test
+
+The project needs the tools below on PATH, and the IHP SG13G2 kit under $PDK_ROOT.
+
+| tool | use |
+|---|---|
+| xschem | netlists of the leaf schematics |
+| ngspice with XSPICE and d_cosim | every bench |
+| Icarus Verilog (iverilog, vvp) | the control logic, alone and inside ngspice |
+| signoff | the project's sign-off |
+| Python 3 with NumPy and pytest | command benches and tests |
+
+The two commands below convert at the typical corner and run the tests.
+
+    make convert          # trim search, then 0.85, 0.35 and 0.6 V; prints the three codes
+    make test             # pytest: measurement code and the control logic's testbench
+
+`make signoff` runs `signoff run signoff/dig_ramp.toml`, which runs every bench at every corner and judges each figure against the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending, the list of figures not yet met and of parts not yet built. .ci/run installs what it needs, builds everything from source, runs the tests and the sign-off, and prints signoff/pending.
+
+## 6. References
+
+- A. C. C. P. de Melo, "Comparative Study of CMOS Comparators in 0.5 um Technology" (in Portuguese), bachelor's thesis, Department of Electrical Engineering, Federal University of Rio Grande do Norte, 2017. Sections 3.1 to 3.5 give a 9-bit single-slope converter's comparator and bias.
