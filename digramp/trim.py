@@ -14,24 +14,24 @@ REFERENCE_CODES     = (10, 11)            # 0.4 uA at tt lies halfway between th
 START_VOLTAGE       = 0.25
 RELEASE             = 1e-6
 WINDOW              = (1.5e-6, 4.5e-6)
-COMPARATOR_ESTIMATE = 100e-15             # pair device and route, without a netlist
 
 # vhold sits above the ramp's end, so the comparator loads the ramp as it does
 # before a trip, with its ramp-side device on
 HOLD_VOLTAGE        = 2.0
 
-DECK = """\
-Ramp slope at trim code {code}
+CIRCUIT = """\
 .include {header}
 .include {netlist}
-{comparator_include}
 vsupply   supply 0 {{vdd}}
 rsupply   supply vdd 1
 
 xbias     vdd 0 vbp vbpc bias
 xsource   vdd vbp vbpc trim_h0 trim_h1 trim_h2 trim_h3 trim_h4 vramp ramp_source
 xcap      vramp vramp0 reset_h 0 ramp_cap
-{load}
+xcomparator vdd 0 vramp vhold vbp vbpc comparator_out comparator
+vhold     hold 0 {hold}
+rhold     hold vhold 10k
+chold     vhold 0 2p
 
 * trim groups are on while their pin is low
 {trim_sources}
@@ -39,7 +39,9 @@ xcap      vramp vramp0 reset_h 0 ramp_cap
 vstart    start 0 {start}
 rstart    start vramp0 1k
 vreset    reset_h 0 pwl(0 {{vdd}} {release:.6g} {{vdd}} {fall:.6g} 0)
+"""
 
+SLOPE_CONTROL = """\
 .control
 set num_threads=1
 tran 10n {stop:.6g}
@@ -51,22 +53,14 @@ echo "slope_mv_per_us = $&slope_mv_per_us"
 .end
 """
 
-COMPARATOR_LOAD = """\
-xcomparator vdd 0 vramp vhold vbp vbpc comparator_out comparator
-vhold     hold 0 {hold}
-rhold     hold vhold 10k
-chold     vhold 0 2p""".format(hold=HOLD_VOLTAGE)
-
-ESTIMATE_LOAD = f"cload     vramp 0 {COMPARATOR_ESTIMATE:.3g}"
-
 
 class TrimError(RuntimeError):
     pass
 
 
-def defines_comparator(netlist):
+def defines(netlist, cell):
     text = Path(netlist).read_text()
-    return re.search(r"^\s*\.subckt\s+comparator\b", text, re.IGNORECASE | re.MULTILINE) is not None
+    return re.search(rf"^\s*\.subckt\s+{cell}\b", text, re.IGNORECASE | re.MULTILINE) is not None
 
 
 def trim_sources(code):
@@ -74,24 +68,20 @@ def trim_sources(code):
         f"vtrim{bit}    trim_h{bit} 0 {{{'0' if (code >> bit) & 1 else 'vdd'}}}" for bit in range(5))
 
 
-def ramp_load(netlist):
-    """The comparator (or its estimate) on vramp, and any include it needs."""
-    if defines_comparator(netlist):
-        return "", COMPARATOR_LOAD
-    built = Path.cwd() / "build/xschem/comparator.spice"
-    if built.is_file():
-        return f".include {built}", COMPARATOR_LOAD
-    return "", ESTIMATE_LOAD
+def ramp_circuit(code, header, netlist):
+    """Bias, ramp source and capacitor at one trim code, loaded by the comparator."""
+    for cell in ("bias", "ramp_source", "ramp_cap", "comparator"):
+        if not defines(netlist, cell):
+            raise TrimError(f"the bench's cells lack {cell}, which the ramp needs")
+    return CIRCUIT.format(header=header, netlist=netlist, hold=HOLD_VOLTAGE,
+                          trim_sources=trim_sources(code), start=START_VOLTAGE,
+                          release=RELEASE, fall=RELEASE + 20e-9)
 
 
 def ramp_deck(code, header, netlist):
-    comparator_include, load = ramp_load(netlist)
     t1, t2 = WINDOW
-    return DECK.format(code=code, header=header, netlist=netlist,
-                       comparator_include=comparator_include, load=load,
-                       trim_sources=trim_sources(code), start=START_VOLTAGE,
-                       release=RELEASE, fall=RELEASE + 20e-9, stop=t2 + 0.1e-6,
-                       t1=t1, t2=t2, span_us=(t2 - t1) * 1e6)
+    return (f"Ramp slope at trim code {code}\n" + ramp_circuit(code, header, netlist)
+            + SLOPE_CONTROL.format(stop=t2 + 0.1e-6, t1=t1, t2=t2, span_us=(t2 - t1) * 1e6))
 
 
 def measure_slope(workdir: Path, code: int) -> float:

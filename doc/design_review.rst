@@ -141,3 +141,23 @@ The table below lists the cases of the second reading and what became of them.
      - The pin table and the datasheet state that trim is set again after a
        temperature change, with a procedure on the spare input.
      - README, section on trim; no bench
+
+4. Points found while building
+==============================
+
+Two statements of the plan did not hold once the blocks were simulated.
+
+The plan's block table has the comparator's output falling at the trip. With a
+common-source stage and an inverter after the first stage, whose output rises
+at the trip, the comparator's output rises. level_down inverts it, so cmp falls
+at the trip, and the logic counts until the synchronised cmp falls. The design
+follows this chain.
+
+The plan puts the hold shift at about 0.3 % of the ramp's travel. With vhold
+floating on 2 pF at tt, the comparator moved it by 6.7 mV for a 0.9 V input,
+about 1 % of the travel (hand run of the comparator with the track-and-hold's
+capacitor). Only 0.43 mV of it builds up between 0.25 and 0.5 V, and about
+4 mV builds up in the last 0.35 V before the trip, as the hold-side channel
+forms. The near-trip part is much the same at every input and acts mostly as
+an offset. The model's fit of p(vin), which is not built yet, must absorb it,
+and model_agreement will show whether it does.

@@ -90,3 +90,13 @@ def test_search_fails_when_top_code_is_too_slow(monkeypatch, tmp_path):
 def test_measure_slope_refuses_codes_outside_the_trim(tmp_path):
     with pytest.raises(ValueError):
         trim.measure_slope(tmp_path, 32)
+
+
+def test_ramp_needs_the_comparator_as_load(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bias vdd vss vbp vbpc\n.ends\n.subckt ramp_source a\n.ends\n"
+                       ".subckt ramp_cap a\n.ends\n")
+    with pytest.raises(trim.TrimError):
+        trim.ramp_circuit(11, "header.spice", netlist)
+    netlist.write_text(netlist.read_text() + ".subckt comparator a\n.ends\n")
+    assert "xcomparator" in trim.ramp_circuit(11, "header.spice", netlist)

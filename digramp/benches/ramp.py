@@ -15,26 +15,7 @@ LOW, HIGH, END = 0.3, 1.5, 1.6
 # a 20 mV/us ramp reaches 1.6 V 67.5 us after its release
 STOP           = trim.RELEASE + 75e-6
 
-DECK = """\
-Trimmed ramp from vramp0 to 1.6 V
-.include {header}
-.include {netlist}
-{comparator_include}
-vsupply   supply 0 {{vdd}}
-rsupply   supply vdd 1
-
-xbias     vdd 0 vbp vbpc bias
-xsource   vdd vbp vbpc trim_h0 trim_h1 trim_h2 trim_h3 trim_h4 vramp ramp_source
-xcap      vramp vramp0 reset_h 0 ramp_cap
-{load}
-
-* trim groups are on while their pin is low
-{trim_sources}
-
-vstart    start 0 {start}
-rstart    start vramp0 1k
-vreset    reset_h 0 pwl(0 {{vdd}} {release:.6g} {{vdd}} {fall:.6g} 0)
-
+CONTROL = """\
 .control
 set num_threads=1
 set wr_singlescale
@@ -48,11 +29,8 @@ wrdata {waveform} v(vramp)
 
 
 def ramp_deck(code, header, netlist, waveform_path):
-    comparator_include, load = trim.ramp_load(netlist)
-    return DECK.format(header=header, netlist=netlist, comparator_include=comparator_include,
-                       load=load, trim_sources=trim.trim_sources(code),
-                       start=trim.START_VOLTAGE, release=trim.RELEASE,
-                       fall=trim.RELEASE + 20e-9, stop=STOP, waveform=waveform_path.name)
+    return ("Trimmed ramp from vramp0 to 1.6 V\n" + trim.ramp_circuit(code, header, netlist)
+            + CONTROL.format(stop=STOP, waveform=waveform_path.name))
 
 
 # ---------------------------------------------------------------- measurement
