@@ -85,7 +85,7 @@ The blocks and their budgets are listed below.
 
 ## 4. Results
 
-All figures below come from one sign-off run, `signoff run signoff/dig_ramp.toml` on commit fd42267, on the schematic netlists with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and no figure comes from the model, which is not built yet.
+All figures below come from one sign-off run, `signoff run signoff/dig_ramp.toml` on commit abc03a6, on the schematic netlists with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and no figure comes from the model, which is not built yet.
 
 ### 4.1 Specification rows
 
