@@ -37,8 +37,8 @@ def pwl(points):
 
 
 def input_source(slot, tracked, after):
-    # the input moves across the range one clock after its track phase ends,
-    # so a hold switch that leaks or stays on shows in the code
+    # the input moves across the range a few clocks after the hold edge, with
+    # the mux off, so a mux or hold switch that leaks or stays on shows in the code
     hold_edge = start_time(slot) + (TRACK_CLOCKS + 2) * CLOCK_PERIOD
     points = [(0, tracked), (hold_edge + CLOCK_PERIOD, tracked),
               (hold_edge + 1.5 * CLOCK_PERIOD, after)]
