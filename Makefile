@@ -12,9 +12,12 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlist rtl test convert signoff clean
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-all: netlist rtl
+.PHONY: all netlist rtl layout test convert signoff clean
+
+all: netlist rtl layout
 
 # ---------------------------------------------------------------- netlists
 
@@ -26,6 +29,16 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschemrc
 	$(XSCHEM) -o $(abspath $(dir $@)) $<
 	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt in $@"; rm -f $@; exit 1; }
+
+# ---------------------------------------------------------------- layout
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+# each script draws one block and writes CELL.mag and CELL.gds where it runs
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(dir $@)
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 </dev/null
+	@test -s $@ -a -s build/layout/$*.mag || { echo "magic wrote no $@; see build/layout/$*.log"; exit 1; }
 
 # ---------------------------------------------------------------- control logic
 

@@ -22,7 +22,7 @@ chold     vhold 0 2p
 * ---------------------------------------------------------------- comparator and its loads
 
 xbias vdd 0 vbp vbpc bias
-xcmp  vdd 0 vramp vhold vbp vbpc out comparator
+xcmp  vdd 0 vramp vhold vbp vbpc 0 out comparator
 xdown vdd_logic 0 out cmp level_down
 xload buffered cmp vdd_logic 0 sg13g2_buf_1
 

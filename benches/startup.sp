@@ -42,9 +42,9 @@ rstart_slow start start_slow 1k
 rstart_live start start_live 1k
 vstart      start 0 0.25
 
-xcomparator_fast  vdd_fast 0 ramp_fast hold vbp_fast vbpc_fast out_fast comparator
-xcomparator_slow  vdd_slow 0 ramp_slow hold vbp_slow vbpc_slow out_slow comparator
-xcomparator_live  vdd_live 0 ramp_live hold vbp_live vbpc_live out_live comparator
+xcomparator_fast  vdd_fast 0 ramp_fast hold vbp_fast vbpc_fast 0 out_fast comparator
+xcomparator_slow  vdd_slow 0 ramp_slow hold vbp_slow vbpc_slow 0 out_slow comparator
+xcomparator_live  vdd_live 0 ramp_live hold vbp_live vbpc_live 0 out_live comparator
 vhold       hold 0 0.9
 
 * ---------------------------------------------------------------- reference probes

@@ -28,7 +28,7 @@ rsupply   supply vdd 1
 xbias     vdd 0 vbp vbpc bias
 xsource   vdd vbp vbpc trim_h0 trim_h1 trim_h2 trim_h3 trim_h4 vramp ramp_source
 xcap      vramp vramp0 reset_h 0 ramp_cap
-xcomparator vdd 0 vramp vhold vbp vbpc comparator_out comparator
+xcomparator vdd 0 vramp vhold vbp vbpc 0 comparator_out comparator
 vhold     hold 0 {hold}
 rhold     hold vhold 10k
 chold     vhold 0 2p

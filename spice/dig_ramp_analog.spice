@@ -18,7 +18,7 @@ xsource    vdd vbp vbpc trim_h0 trim_h1 trim_h2 trim_h3 trim_h4 vramp ramp_sourc
 xcap       vramp vramp0 reset_h vss ramp_cap
 
 * ---------------------------------------------------------------- comparator
-xcomp      vdd vss vramp vhold vbp vbpc cmp_h comparator
+xcomp      vdd vss vramp vhold vbp vbpc vss cmp_h comparator
 xdown      vdd_logic vss cmp_h cmp level_down
 
 * ---------------------------------------------------------------- level shifters

@@ -13,6 +13,7 @@ C {ipin.sym} -600 -360 0 0 {name=p3 lab=vramp}
 C {ipin.sym} -600 -340 0 0 {name=p4 lab=vhold}
 C {ipin.sym} -600 -320 0 0 {name=p5 lab=vbp}
 C {ipin.sym} -600 -300 0 0 {name=p6 lab=vbpc}
+C {ipin.sym} -600 -290 0 0 {name=p8 lab=clamp_h}
 C {opin.sym} -600 -280 0 0 {name=p7 lab=out}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=M10 l=2u w=24u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -28,6 +29,21 @@ C {lab_pin.sym} -20 -160 0 0 {name=l5 lab=vbp}
 C {lab_pin.sym} 20 -190 0 1 {name=l6 lab=tail_mid}
 C {lab_pin.sym} 20 -160 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 20 -130 0 1 {name=l8 lab=common_source}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -160 0 0 {name=M12 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 380 -160 0 0 {name=l60 lab=clamp_h}
+C {lab_pin.sym} 420 -190 0 1 {name=l61 lab=common_source}
+C {lab_pin.sym} 420 -160 0 1 {name=l62 lab=vss}
+C {lab_pin.sym} 420 -130 0 1 {name=l63 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 550 -160 0 0 {name=M13 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 530 -160 0 0 {name=l64 lab=clamp_h}
+C {lab_pin.sym} 570 -190 0 1 {name=l65 lab=stage1}
+C {lab_pin.sym} 570 -160 0 1 {name=l66 lab=vss}
+C {lab_pin.sym} 570 -130 0 1 {name=l67 lab=vss}
+T {Clamp while clamp_h is high. M12 pulls the common source to vss and sinks the tail current, so the pair is off for every input and vbp sees no change. M13 holds stage1 at vss, so out reads untripped.} 380 -260 0 0 0.2 0.2 {}
 T {Tail of about 30 uA. Two l=2u devices in series act as one l=4u device, whose output resistance keeps the trip from following the common mode.} 60 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -200 0 0 0 {name=M1 l=1u w=24u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"

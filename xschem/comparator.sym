@@ -17,6 +17,7 @@ L 4 -100 -20 -80 -20 {}
 L 4 -100 0 -80 0 {}
 L 4 -100 20 -80 20 {}
 L 4 -100 40 -80 40 {}
+L 4 -100 60 -80 60 {}
 L 4 80 0 100 0 {}
 B 5 -102.5 -62.5 -97.5 -57.5 {name=vdd dir=inout}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=vss dir=inout}
@@ -24,6 +25,7 @@ B 5 -102.5 -22.5 -97.5 -17.5 {name=vramp dir=in}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vhold dir=in}
 B 5 -102.5 17.5 -97.5 22.5 {name=vbp dir=in}
 B 5 -102.5 37.5 -97.5 42.5 {name=vbpc dir=in}
+B 5 -102.5 57.5 -97.5 62.5 {name=clamp_h dir=in}
 B 5 97.5 -2.5 102.5 2.5 {name=out dir=out}
 T {vdd} -75 -66 0 0 0.2 0.2 {}
 T {vss} -75 -46 0 0 0.2 0.2 {}
@@ -31,6 +33,7 @@ T {vramp} -75 -26 0 0 0.2 0.2 {}
 T {vhold} -75 -6 0 0 0.2 0.2 {}
 T {vbp} -75 14 0 0 0.2 0.2 {}
 T {vbpc} -75 34 0 0 0.2 0.2 {}
+T {clamp_h} -75 54 0 0 0.2 0.2 {}
 T {out} 75 -6 0 1 0.2 0.2 {}
 T {@symname} -40 50 0 0 0.25 0.25 {}
 T {@name} -40 -100 0 0 0.25 0.25 {}
