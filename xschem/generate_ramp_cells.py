@@ -179,10 +179,7 @@ def ramp_source():
         x = 1500 + 500 * bit
         branch(f"trim{bit}", x, 0, 16 >> bit, str(1 << bit), bit)
 
-    # wire estimates; stack nodes are shared diffusion and carry no route
-    routes = [("vbp", 20), ("vbpc", 20), ("iout", 20)]
-    for k, (net, value) in enumerate(routes):
-        s.wirecap(f"C{k + 1}", -400 + 120 * k, 2600, net, "vdd", value)
+    # drawn block: routes come from its extraction, not from wire estimates
     s.write(sys.argv[1] + "/ramp_source.sch")
     symbol(sys.argv[1] + "/ramp_source.sym", [(n, "inout") for n in ports], "ramp_source")
 
