@@ -38,6 +38,16 @@ x0p9 vdd vdd_logic ramp_0p9 hold_0p9 cmp_0p9 delay_slice common=0.9
 x1p2 vdd vdd_logic ramp_1p2 hold_1p2 cmp_1p2 delay_slice common=1.2
 x1p5 vdd vdd_logic ramp_1p5 hold_1p5 cmp_1p5 delay_slice common=1.5
 
+* the converter's code range reaches past the row's common modes at both ends
+x0p25 vdd vdd_logic ramp_0p25 hold_0p25 cmp_0p25 delay_slice common=0.25
+x1p6  vdd vdd_logic ramp_1p6  hold_1p6  cmp_1p6  delay_slice common=1.6
+
+* ---------------------------------------------------------------- tail headroom
+* Both inputs at 1.6 V, the top of the code range, balanced as at the trip.
+xbias_top vdd 0 vbp_top vbpc_top bias
+xcmp_top  vdd 0 top_common top_common vbp_top vbpc_top 0 out_top comparator
+vtop      top_common 0 1.6
+
 .csparam half_logic = {vdd_logic/2}
 .csparam stop       = {start + lead/slope + 0.5u}
 .csparam settled    = {start}
@@ -48,6 +58,13 @@ x1p5 vdd vdd_logic ramp_1p5 hold_1p5 cmp_1p5 delay_slice common=1.5
 set num_threads=1
 save ramp_0p3 hold_0p3 cmp_0p3 ramp_0p6 hold_0p6 cmp_0p6 ramp_0p9 hold_0p9 cmp_0p9
 save ramp_1p2 hold_1p2 cmp_1p2 ramp_1p5 hold_1p5 cmp_1p5
+save ramp_0p25 hold_0p25 cmp_0p25 ramp_1p6 hold_1p6 cmp_1p6
+
+* tail margin, vds less the saturation voltage
+op
+let tail_margin_mv = 1e3 * (@n.xcmp_top.xm10.nsg13_hv_pmos[vds] - @n.xcmp_top.xm10.nsg13_hv_pmos[vdss])
+echo "tail_margin_mv = $&tail_margin_mv"
+
 tran 1n $&stop 0 2n
 
 * delay per common mode
@@ -87,6 +104,19 @@ meas tran trip_1p5  when cmp_1p5=$&half_logic fall=1 td=$&settled
 let delay_ns_1p5 = (trip_1p5 - cross_1p5) * 1e9
 let delays[4] = delay_ns_1p5
 echo "delay_ns_1p5 = $&delay_ns_1p5"
+
+* code-range ends, outside the spread
+let difference_0p25 = ramp_0p25 - hold_0p25
+meas tran cross_0p25 when difference_0p25=0 rise=1
+meas tran trip_0p25  when cmp_0p25=$&half_logic fall=1 td=$&settled
+let delay_ns_0p25 = (trip_0p25 - cross_0p25) * 1e9
+echo "delay_ns_0p25 = $&delay_ns_0p25"
+
+let difference_1p6 = ramp_1p6 - hold_1p6
+meas tran cross_1p6 when difference_1p6=0 rise=1
+meas tran trip_1p6  when cmp_1p6=$&half_logic fall=1 td=$&settled
+let delay_ns_1p6 = (trip_1p6 - cross_1p6) * 1e9
+echo "delay_ns_1p6 = $&delay_ns_1p6"
 
 * spread
 let spread_ns = vecmax(delays) - vecmin(delays)

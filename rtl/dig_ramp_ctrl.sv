@@ -16,10 +16,12 @@ module dig_ramp_ctrl (
     output logic       underflow,
     output logic [3:0] en,
     output logic       track,
-    output logic       reset
+    output logic       reset,
+    output logic       cmp_live
 );
 
   localparam int TRACK_CLOCKS = 32;
+  localparam int HOLD_CLOCKS  = 5;
   localparam int LATENCY      = 2;
   localparam int LAST_COUNT   = 511 + LATENCY;
   localparam int FRAME_CLOCKS = 1000;
@@ -80,6 +82,7 @@ module dig_ramp_ctrl (
       en        <= '0;
       track     <= 1'b0;
       reset     <= 1'b1;
+      cmp_live  <= 1'b0;
     end else begin
       case (phase)
         IDLE: begin
@@ -105,17 +108,29 @@ module dig_ramp_ctrl (
           end
         end
 
-        // The mux stays on through the hold clock, so the track switch
-        // opens onto a driven input.
+        // The mux stays on through the first hold clock, so the track switch
+        // opens onto a driven input. The comparator is released one clock
+        // after the hold edge, and the underflow sample is taken only once
+        // its live output has had two clocks to settle and has passed the
+        // synchroniser, so it never reads the clamped state.
         HOLD: begin
-          en <= '0;
-          if (tripped) begin
-            phase     <= DONE;
-            ready     <= 1'b1;
-            underflow <= 1'b1;
+          if (count == 0) begin
+            en      <= '0;
+            cmp_live <= 1'b1;
+          end
+
+          if (count == 10'(HOLD_CLOCKS - 1)) begin
+            count <= '0;
+            if (tripped) begin
+              phase     <= DONE;
+              ready     <= 1'b1;
+              underflow <= 1'b1;
+            end else begin
+              phase <= CONVERT;
+              reset <= 1'b0;
+            end
           end else begin
-            phase <= CONVERT;
-            reset <= 1'b0;
+            count <= count + 1'b1;
           end
         end
 
@@ -137,8 +152,9 @@ module dig_ramp_ctrl (
         end
 
         DONE: begin
-          phase <= IDLE;
-          count <= '0;
+          phase   <= IDLE;
+          count   <= '0;
+          cmp_live <= 1'b0;
         end
 
         default: phase <= IDLE;

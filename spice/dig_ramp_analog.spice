@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------
 
 .subckt dig_ramp_analog vdd vss vdd_logic ain0 ain1 ain2 ain3 vramp0
-+ en0 en1 en2 en3 track reset trim0 trim1 trim2 trim3 trim4 cmp
++ en0 en1 en2 en3 track reset cmp_live trim0 trim1 trim2 trim3 trim4 cmp
 
 * ---------------------------------------------------------------- bias
 xbias      vdd vss vbp vbpc bias
@@ -18,7 +18,7 @@ xsource    vdd vbp vbpc trim_h0 trim_h1 trim_h2 trim_h3 trim_h4 vramp ramp_sourc
 xcap       vramp vramp0 reset_h vss ramp_cap
 
 * ---------------------------------------------------------------- comparator
-xcomp      vdd vss vramp vhold vbp vbpc vss cmp_h comparator
+xcomp      vdd vss vramp vhold vbp vbpc clamp_h cmp_h comparator
 xdown      vdd_logic vss cmp_h cmp level_down
 
 * ---------------------------------------------------------------- level shifters
@@ -28,6 +28,7 @@ xshift_en2    vdd vdd_logic vss en2   en_h2    en_hb2    level_shifter
 xshift_en3    vdd vdd_logic vss en3   en_h3    en_hb3    level_shifter
 xshift_track  vdd vdd_logic vss track track_h  track_hb  level_shifter
 xshift_reset  vdd vdd_logic vss reset reset_h  reset_hb  level_shifter
+xshift_live   vdd vdd_logic vss cmp_live live_h clamp_h level_shifter
 xshift_trim0  vdd vdd_logic vss trim0 trim_hb0 trim_h0   level_shifter
 xshift_trim1  vdd vdd_logic vss trim1 trim_hb1 trim_h1   level_shifter
 xshift_trim2  vdd vdd_logic vss trim2 trim_hb2 trim_h2   level_shifter

@@ -6,7 +6,7 @@ S {}
 E {}
 T {comparator: PMOS pair with mirror load, common-source stage and inverter} -600 -520 0 0 0.3 0.3 {}
 T {The ramp drives the diode side and vhold the output side, so stage1 rests near vss and rises by the same swing at every common mode.} -600 -480 0 0 0.2 0.2 {}
-T {vbpc is not used. The common source sits about 0.45 V below vdd at 1.5 V common mode on 3.0 V, which leaves no room for a cascode.} -600 -460 0 0 0.2 0.2 {}
+T {vbpc is not used. The common source sits 0.39 V below vdd at 1.6 V common mode on 3.0 V, which leaves no room for a cascode.} -600 -460 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -380 0 0 {name=p2 lab=vss}
 C {ipin.sym} -600 -360 0 0 {name=p3 lab=vramp}
@@ -15,20 +15,43 @@ C {ipin.sym} -600 -320 0 0 {name=p5 lab=vbp}
 C {ipin.sym} -600 -300 0 0 {name=p6 lab=vbpc}
 C {ipin.sym} -600 -290 0 0 {name=p8 lab=clamp_h}
 C {opin.sym} -600 -280 0 0 {name=p7 lab=out}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=M10 l=2u w=24u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -160 0 0 {name=M10 l=4u w=96u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.16p ad=4.56p ps=33.16u pd=28.56u}
-C {lab_pin.sym} -20 -300 0 0 {name=l1 lab=vbp}
-C {lab_pin.sym} 20 -330 0 1 {name=l2 lab=vdd}
-C {lab_pin.sym} 20 -300 0 1 {name=l3 lab=vdd}
-C {lab_pin.sym} 20 -270 0 1 {name=l4 lab=tail_mid}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -160 0 0 {name=M11 l=2u w=24u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X
+as=21.84p ad=18.24p ps=123.6u pd=99.04u}
+C {lab_pin.sym} -20 -160 0 0 {name=l1 lab=vtail}
+C {lab_pin.sym} 20 -190 0 1 {name=l2 lab=vdd}
+C {lab_pin.sym} 20 -160 0 1 {name=l3 lab=vdd}
+C {lab_pin.sym} 20 -130 0 1 {name=l4 lab=common_source}
+T {Tail of about 30 uA. W/L of 24 puts it near weak inversion, so it stays saturated with 0.15 V to spare at 1.6 V common mode on 3.0 V. l=4u keeps its output resistance, so the trip does not follow the common mode.} 60 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -400 -460 0 0 {name=M14 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.16p ad=4.56p ps=33.16u pd=28.56u}
-C {lab_pin.sym} -20 -160 0 0 {name=l5 lab=vbp}
-C {lab_pin.sym} 20 -190 0 1 {name=l6 lab=tail_mid}
-C {lab_pin.sym} 20 -160 0 1 {name=l7 lab=vdd}
-C {lab_pin.sym} 20 -130 0 1 {name=l8 lab=common_source}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} -420 -460 0 0 {name=l70 lab=vbp}
+C {lab_pin.sym} -380 -490 0 1 {name=l71 lab=vdd}
+C {lab_pin.sym} -380 -460 0 1 {name=l72 lab=vdd}
+C {lab_pin.sym} -380 -430 0 1 {name=l73 lab=tail_sink}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 -340 0 0 {name=M15 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} -420 -340 0 0 {name=l74 lab=tail_sink}
+C {lab_pin.sym} -380 -370 0 1 {name=l75 lab=tail_sink}
+C {lab_pin.sym} -380 -340 0 1 {name=l76 lab=vss}
+C {lab_pin.sym} -380 -310 0 1 {name=l77 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} -250 -340 0 0 {name=M16 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} -270 -340 0 0 {name=l78 lab=tail_sink}
+C {lab_pin.sym} -230 -370 0 1 {name=l79 lab=vtail}
+C {lab_pin.sym} -230 -340 0 1 {name=l80 lab=vss}
+C {lab_pin.sym} -230 -310 0 1 {name=l81 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} -250 -460 0 0 {name=M17 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+C {lab_pin.sym} -270 -460 0 0 {name=l82 lab=vtail}
+C {lab_pin.sym} -230 -490 0 1 {name=l83 lab=vdd}
+C {lab_pin.sym} -230 -460 0 1 {name=l84 lab=vdd}
+C {lab_pin.sym} -230 -430 0 1 {name=l85 lab=vtail}
+T {Tail bias. vbp devices sit 0.34 V from saturation at ss, 85 C, which is more than the tail has at the top of the range. M14 copies half the reference into the M15-M16 mirror, which feeds the diode M17, 1/12 of M10, so the tail runs at low overdrive.} -600 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 -160 0 0 {name=M12 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -44,7 +67,6 @@ C {lab_pin.sym} 570 -190 0 1 {name=l65 lab=stage1}
 C {lab_pin.sym} 570 -160 0 1 {name=l66 lab=vss}
 C {lab_pin.sym} 570 -130 0 1 {name=l67 lab=vss}
 T {Clamp while clamp_h is high. M12 pulls the common source to vss and sinks the tail current, so the pair is off for every input and vbp sees no change. M13 holds stage1 at vss, so out reads untripped.} 380 -260 0 0 0.2 0.2 {}
-T {Tail of about 30 uA. Two l=2u devices in series act as one l=4u device, whose output resistance keeps the trip from following the common mode.} 60 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -200 0 0 0 {name=M1 l=1u w=24u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6.36p ad=4.56p ps=38.12u pd=25.52u}
@@ -117,7 +139,7 @@ C {capa.sym} -200 450 0 0 {name=C1 m=1 value=4f}
 C {lab_pin.sym} -200 420 0 0 {name=l45 lab=common_source}
 C {lab_pin.sym} -200 480 0 0 {name=l46 lab=vss}
 C {capa.sym} -100 450 0 0 {name=C2 m=1 value=2f}
-C {lab_pin.sym} -100 420 0 0 {name=l47 lab=tail_mid}
+C {lab_pin.sym} -100 420 0 0 {name=l47 lab=vtail}
 C {lab_pin.sym} -100 480 0 0 {name=l48 lab=vss}
 C {capa.sym} 0 450 0 0 {name=C3 m=1 value=3f}
 C {lab_pin.sym} 0 420 0 0 {name=l49 lab=mirror}

@@ -107,10 +107,10 @@ vsel1    sel1  0 pwl({select_source(1)})
 {trim_lines}
 
 * ---------------------------------------------------------------- converter
-xanalog vdd 0 vdd_logic ain0 ain1 ain2 ain3 vramp0 en0 en1 en2 en3 track reset
+xanalog vdd 0 vdd_logic ain0 ain1 ain2 ain3 vramp0 en0 en1 en2 en3 track reset cmp_live
 + trim0 trim1 trim2 trim3 trim4 cmp dig_ramp_analog
 xlogic vdd_logic 0 clk rst_n start sel0 sel1 cmp {code_nodes} ready overflow underflow
-+ en0 en1 en2 en3 track reset dig_ramp_logic
++ en0 en1 en2 en3 track reset cmp_live dig_ramp_logic
 
 .csparam supply={{vdd}}
 .csparam logic_supply={{vdd_logic}}

@@ -10,7 +10,7 @@ module tb_dig_ramp_ctrl;
   localparam real VRAMP0      = 0.25;
   localparam real LSB         = 2.5e-3;
   localparam real TRIP_NS     = 60.0;
-  localparam int  RELEASE     = 33;
+  localparam int  RELEASE     = 37;
   localparam int  TO_READY    = 3;
 
   logic       clk   = 1'b0;
@@ -25,6 +25,7 @@ module tb_dig_ramp_ctrl;
   logic [3:0] en;
   logic       track;
   logic       reset;
+  logic       cmp_live;
 
   int passed         = 0;
   int failed         = 0;
@@ -37,7 +38,8 @@ module tb_dig_ramp_ctrl;
   // ---------------------------------------------------------------- behavioural comparator
 
   // The ramp starts at VRAMP0 when reset falls and rises one LSB a clock.
-  // cmp falls TRIP_NS after the ramp passes vin.
+  // cmp falls TRIP_NS after the ramp passes vin, and reads untripped (high)
+  // while the comparator is clamped.
   real vin = 0.6;
 
   always @(negedge reset) begin : ramp
@@ -49,8 +51,11 @@ module tb_dig_ramp_ctrl;
 
   always @(posedge reset) begin
     disable ramp;
-    #(TRIP_NS) cmp = vin >= VRAMP0;
+    #(TRIP_NS) cmp = !cmp_live || vin >= VRAMP0;
   end
+
+  always @(posedge cmp_live) #(TRIP_NS) cmp = vin >= VRAMP0;
+  always @(negedge cmp_live) #(TRIP_NS) cmp = 1'b1;
 
   // ---------------------------------------------------------------- monitor
 
@@ -58,6 +63,7 @@ module tb_dig_ramp_ctrl;
   int   track_rise, track_fall, reset_fall, ready_rise;
   logic [3:0] en_in_track;
   int   en_faults = 0;
+  int   clamp_faults = 0;
   logic track_last = 1'b0, reset_last = 1'b1, ready_last = 1'b0;
 
   always @(posedge clk) edges++;
@@ -72,6 +78,8 @@ module tb_dig_ramp_ctrl;
     if (ready && !ready_last) ready_rise = edges;
     if (rst_n && $countones(en) > 1) en_faults++;
     if (rst_n && !reset && track) en_faults++;
+    if (rst_n && cmp_live && track) clamp_faults++;
+    if (rst_n && !reset && !cmp_live) clamp_faults++;
     track_last = track;
     reset_last = reset;
     ready_last = ready;
@@ -92,11 +100,12 @@ module tb_dig_ramp_ctrl;
     foreach (code[i]) unknown += $isunknown(code[i]);
     unknown += $isunknown(ready) + $isunknown(overflow) + $isunknown(underflow);
     foreach (en[i]) unknown += $isunknown(en[i]);
-    unknown += $isunknown(track) + $isunknown(reset);
+    unknown += $isunknown(track) + $isunknown(reset) + $isunknown(cmp_live);
     reset_unknowns += unknown;
     check({name, ": no unknown output"}, unknown == 0);
     check({name, ": idle outputs"}, code === 9'd0 && ready === 1'b0 && overflow === 1'b0 &&
-          underflow === 1'b0 && en === 4'd0 && track === 1'b0 && reset === 1'b1);
+          underflow === 1'b0 && en === 4'd0 && track === 1'b0 && reset === 1'b1 &&
+          cmp_live === 1'b0);
   endtask
 
   // Start one conversion and wait for ready. start was low since the last
@@ -141,6 +150,7 @@ module tb_dig_ramp_ctrl;
     if (!want_under) check({name, ": ramp release"}, reset_fall - track_rise == RELEASE);
     repeat (2) @(negedge clk);
     check({name, ": ramp held after done"}, reset === 1'b1 && track === 1'b0 && en === 4'd0);
+    check({name, ": comparator clamped after done"}, cmp_live === 1'b0);
     check({name, ": result kept"}, ready === 1'b1 && code === 9'(want_code));
   endtask
 
@@ -204,6 +214,7 @@ module tb_dig_ramp_ctrl;
     check_idle("idle after second reset");
 
     check("en one-hot and off while converting", en_faults == 0);
+    check("comparator clamped in track, released in convert", clamp_faults == 0);
 
     $display("reset unknowns: %0d", reset_unknowns);
     $display("%0d passed, %0d failed", passed, failed);
