@@ -25,14 +25,29 @@ xbias_slow  vdd_slow 0 vbp_slow vbpc_slow bias
 xbias_live  vdd_live 0 vbp_live vbpc_live bias
 
 * Only the live copy is steered to the running state, so its operating point
-* is the reference that both ramps must reach.
-.nodeset v(vbp_live)={vdd - 1.2}
+* is the reference that both ramps must reach. Every node of its loop and of
+* its comparator gets a value, and so do the floating ramp nodes of the two
+* unpowered copies, because without them the operating point at ss_hot came
+* from ngspice's transient fallback and read 0.05 % low.
+.nodeset v(vbp_live)={vdd - 1.25}        v(vbpc_live)={vdd - 2.0}
+.nodeset v(xbias_live.vbn)=0.62          v(xbias_live.vbnc)=1.45
+.nodeset v(xbias_live.nd)=0.62           v(xbias_live.ns)=0.07
+.nodeset v(xbias_live.kick)=0
+.nodeset v(xcomparator_live.common_source)={vdd - 1.26}
+.nodeset v(xcomparator_live.vtail)={vdd - 0.98}
+.nodeset v(xcomparator_live.mirror)=1.24 v(xcomparator_live.tail_sink)=0.97
+.nodeset v(xcomparator_live.stage1)=0    v(xcomparator_live.stage2)={vdd}
+.nodeset v(out_live)=0
+.nodeset v(ramp_fast)=0                  v(ramp_slow)=0
 
 * ---------------------------------------------------------------- loads on vbp and vbpc
-* ramp sources at trim code 10
-xsource_fast  vdd_fast vbp_fast vbpc_fast vdd_fast 0 vdd_fast 0 vdd_fast ramp_fast ramp_source
-xsource_slow  vdd_slow vbp_slow vbpc_slow vdd_slow 0 vdd_slow 0 vdd_slow ramp_slow ramp_source
-xsource_live  vdd_live vbp_live vbpc_live vdd_live 0 vdd_live 0 vdd_live ramp_live ramp_source
+* Ramp sources at trim code 31. A group that is switched off leaves its
+* stack floating on leakage, and the operating point then fails to converge
+* at ss_hot whatever the nodesets. The load on vbp and vbpc is the same at
+* every code.
+xsource_fast  vdd_fast vbp_fast vbpc_fast 0 0 0 0 0 ramp_fast ramp_source
+xsource_slow  vdd_slow vbp_slow vbpc_slow 0 0 0 0 0 ramp_slow ramp_source
+xsource_live  vdd_live vbp_live vbpc_live 0 0 0 0 0 ramp_live ramp_source
 * the ramp is held in reset at its start voltage, as it is at power-up
 xcap_fast   ramp_fast start_fast vdd_fast 0 ramp_cap
 xcap_slow   ramp_slow start_slow vdd_slow 0 ramp_cap
@@ -67,6 +82,13 @@ set num_threads=1
 op
 let live_current = -i(vprobe_live)
 set live_value = "$&live_current"
+
+* ---------------------------------------------------------------- supply coefficient
+* The live copy is swept over the supply range from its operating point.
+dc vlive 3.0 3.6 0.3
+let swept = -i(vprobe_live)
+let supply_coefficient_pct_v = (swept[2] - swept[0]) / swept[1] / 0.6 * 100
+echo "supply_coefficient_pct_v = $&supply_coefficient_pct_v"
 
 * ---------------------------------------------------------------- both ramps
 tran 20n 140u 0 50n

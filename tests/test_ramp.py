@@ -47,6 +47,57 @@ def test_ramp_that_stops_short_fails():
         ramp.linearity(time, voltage)
 
 
+# ---------------------------------------------------------------- rest and release step
+
+REST = 0.2528
+STEP = -0.8e-3
+
+
+def released_ramp(rest=REST, step=STEP, stop=80e-6):
+    time = np.linspace(0, stop, 16001)
+    after = time >= ramp.RELEASE_POINT
+    voltage = np.full_like(time, rest)
+    voltage[after] = rest + step + SLOPE * (time[after] - ramp.RELEASE_POINT)
+    return time, voltage
+
+
+@pytest.mark.parametrize("step", [-0.8e-3, 0.5e-3])
+def test_rest_and_step_are_known(step):
+    rest, measured = ramp.release_levels(*released_ramp(step=step))
+    assert rest == pytest.approx(REST, abs=1e-9)
+    assert measured == pytest.approx(step, abs=1e-6)
+
+
+def test_step_is_not_confused_with_the_slope():
+    time, voltage = released_ramp(step=0.0)
+    rest, step = ramp.release_levels(time, voltage)
+    assert abs(step) < 1e-6
+    assert rest == pytest.approx(REST, abs=1e-9)
+
+
+def test_waveform_cut_before_the_fit_window_ends_fails():
+    time, voltage = released_ramp(stop=3e-6)
+    with pytest.raises(waveform.WaveformError):
+        ramp.release_levels(time, voltage)
+
+
+def test_waveform_that_starts_after_the_rest_fails():
+    time, voltage = released_ramp()
+    keep = time > 2e-6
+    with pytest.raises(waveform.WaveformError):
+        ramp.release_levels(time[keep], voltage[keep])
+
+
+def test_empty_waveform_fails():
+    with pytest.raises(waveform.WaveformError):
+        ramp.release_levels([], [])
+
+
+def test_missing_waveform_file_fails(tmp_path):
+    with pytest.raises(waveform.WaveformError):
+        waveform.read_wrdata(tmp_path / "ramp.txt", until=ramp.STOP)
+
+
 # ---------------------------------------------------------------- trim search
 
 def fake_slopes(monkeypatch, slope_of_code):

@@ -135,19 +135,3 @@ C {lab_pin.sym} 1020 170 0 1 {name=l42 lab=out}
 C {lab_pin.sym} 1020 200 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1020 230 0 1 {name=l44 lab=vss}
 T {Small output inverter, loaded by level_down only.} 900 360 0 0 0.2 0.2 {}
-C {capa.sym} -200 450 0 0 {name=C1 m=1 value=4f}
-C {lab_pin.sym} -200 420 0 0 {name=l45 lab=common_source}
-C {lab_pin.sym} -200 480 0 0 {name=l46 lab=vss}
-C {capa.sym} -100 450 0 0 {name=C2 m=1 value=2f}
-C {lab_pin.sym} -100 420 0 0 {name=l47 lab=vtail}
-C {lab_pin.sym} -100 480 0 0 {name=l48 lab=vss}
-C {capa.sym} 0 450 0 0 {name=C3 m=1 value=3f}
-C {lab_pin.sym} 0 420 0 0 {name=l49 lab=mirror}
-C {lab_pin.sym} 0 480 0 0 {name=l50 lab=vss}
-C {capa.sym} 100 450 0 0 {name=C4 m=1 value=3f}
-C {lab_pin.sym} 100 420 0 0 {name=l51 lab=stage1}
-C {lab_pin.sym} 100 480 0 0 {name=l52 lab=vss}
-C {capa.sym} 200 450 0 0 {name=C5 m=1 value=2f}
-C {lab_pin.sym} 200 420 0 0 {name=l53 lab=stage2}
-C {lab_pin.sym} 200 480 0 0 {name=l54 lab=vss}
-T {Wire load estimates, about 1 fF per 10 um of route} -200 510 0 0 0.2 0.2 {}

@@ -93,7 +93,7 @@ def symbol(path, pins, title):
 
 
 def bias():
-    RL = 58
+    RL = 56
     NBLEED = 2
     s = Sheet()
     for k, (kind, net) in enumerate([("iopin", "vdd"), ("iopin", "vss"), ("opin", "vbp"), ("opin", "vbpc")]):
@@ -102,15 +102,21 @@ def bias():
     # core mirror
     s.mos("pmos", "M1", 0, -200, "vbp", "vbp", "vdd", "vdd", 2, 2,
           note="reference unit of the vbp interface, 5 uA at tt")
-    s.mos("pmos", "M2", 300, -200, "vbn", "vbp", "vdd", "vdd", 2, 2,
-          note="copy of M1, feeds the diode M3")
+    s.mos("pmos", "M2", 300, -200, "vbnc", "vbp", "vdd", "vdd", 2, 2,
+          note="copy of M1, feeds the diode stack M22 and M3")
     s.mos("nmos", "M3", 300, 0, "vbn", "vbn", "vss", "vss", 40, 2, 4,
           note="moderate inversion keeps the current near PTAT; long against DIBL")
     for k in range(8):
-        s.mos("nmos", f"M{4 + k}", 600 + 250 * k, 0, "vbp", "vbn", "ns", "vss", 40, 2, 4,
+        s.mos("nmos", f"M{4 + k}", 600 + 250 * k, 0, "nd", "vbn", "ns", "vss", 40, 2, 4,
               note="one of eight copies of M3, K = 8")
     s.rppd("R1", 600, 200, "ns", "vss", "vss", 1, RL,
            note="sets 5 uA at tt; rppd for its small temperature coefficient")
+
+    # cascodes of the NMOS pair
+    s.mos("nmos", "M22", 300, -100, "vbnc", "vbnc", "vbn", "vss", 10, 1,
+          note="diode on top of M3; sets the cascode gate one VGS above vbn")
+    s.mos("nmos", "M23", 600, -100, "vbp", "vbnc", "nd", "vss", 10, 1,
+          note="holds nd at vbn for every supply. Without it DIBL in the eight copies moved the current by 4 %/V")
 
     # cascode bias
     s.mos("nmos", "M12", 0, 400, "vbpc", "vbn", "vss", "vss", 20, 2, 2,
@@ -128,11 +134,7 @@ def bias():
     s.mos("nmos", "M21", 1600, 650, "vbp", "kick", "vss", "vss", 2, 1,
           note="pulls vbp down while the core is dead")
 
-    # wire estimates
-    for k, (net, value) in enumerate([("vbp", 10), ("vbn", 8), ("ns", 3), ("vbpc", 5), ("kick", 3)]):
-        s.wirecap(f"C{1 + k}", -300 + 120 * k, 700, net, "vss", value)
-    for k in range(1, NBLEED):
-        s.wirecap(f"C{10 + k}", 300 + 120 * k, 900, f"bleed{k}", "vss", 2)
+    # drawn block: routes come from its extraction, not from wire estimates
     s.write(sys.argv[1] + "/bias.sch")
     symbol(sys.argv[1] + "/bias.sym", [("vdd", "inout"), ("vss", "inout"), ("vbp", "out"), ("vbpc", "out")], "bias")
 

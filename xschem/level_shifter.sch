@@ -70,3 +70,52 @@ C {capa.sym} 760 60 0 0 {name=C3 m=1 value=3f}
 C {lab_pin.sym} 760 30 0 1 {name=l29 lab=outb_h}
 C {lab_pin.sym} 760 90 0 1 {name=l30 lab=vss}
 T {wire estimate, 30 um with the cross-coupling} 780 50 0 0 0.2 0.2 {}
+T {logic-rail detector and enable clamp} 1000 -320 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -60 0 0 {name=M7 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 980 -60 0 0 {name=l35 lab=logic_on}
+C {lab_pin.sym} 1020 -90 0 1 {name=l36 lab=vdd}
+C {lab_pin.sym} 1020 -60 0 1 {name=l37 lab=vdd}
+C {lab_pin.sym} 1020 -30 0 1 {name=l38 lab=logic_off}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 -60 0 0 {name=M8 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 1240 -60 0 0 {name=l39 lab=logic_off}
+C {lab_pin.sym} 1280 -90 0 1 {name=l40 lab=vdd}
+C {lab_pin.sym} 1280 -60 0 1 {name=l41 lab=vdd}
+C {lab_pin.sym} 1280 -30 0 1 {name=l42 lab=logic_on}
+T {the same latch as M3 to M6, set by the logic rail itself} 1000 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 60 0 0 {name=M9 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 980 60 0 0 {name=l43 lab=vdd_logic}
+C {lab_pin.sym} 1020 30 0 1 {name=l44 lab=logic_off}
+C {lab_pin.sym} 1020 60 0 1 {name=l45 lab=vss}
+C {lab_pin.sym} 1020 90 0 1 {name=l46 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 60 0 0 {name=M10 l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 1240 60 0 0 {name=l47 lab=logic_off}
+C {lab_pin.sym} 1280 30 0 1 {name=l48 lab=logic_on}
+C {lab_pin.sym} 1280 60 0 1 {name=l49 lab=vss}
+C {lab_pin.sym} 1280 90 0 1 {name=l50 lab=vss}
+T {weak and long, so that M8 overcomes it as the logic rail comes up} 1260 120 0 0 0.2 0.2 {}
+T {With vdd up and the logic rail at 0 V, M10 and M11 let logic_off rise with vdd at any ramp rate,
+so that M12 holds out_h low and the mux enables stay off. No device conducts once either state is set.} 1000 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1520 -60 0 0 {name=M11 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 1500 -60 0 0 {name=l51 lab=logic_off}
+C {lab_pin.sym} 1540 -90 0 1 {name=l52 lab=vdd}
+C {lab_pin.sym} 1540 -60 0 1 {name=l53 lab=vdd}
+C {lab_pin.sym} 1540 -30 0 1 {name=l54 lab=vdd}
+T {gate capacitor to vdd, larger than the load on the enable lines} 1520 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1520 60 0 0 {name=M12 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1500 60 0 0 {name=l55 lab=logic_off}
+C {lab_pin.sym} 1540 30 0 1 {name=l56 lab=out_h}
+C {lab_pin.sym} 1540 60 0 1 {name=l57 lab=vss}
+C {lab_pin.sym} 1540 90 0 1 {name=l58 lab=vss}
+T {enable clamp, far stronger than M6} 1520 120 0 0 0.2 0.2 {}

@@ -15,6 +15,10 @@ LOW, HIGH, END = 0.3, 1.5, 1.6
 # a 20 mV/us ramp reaches 1.6 V 67.5 us after its release
 STOP           = trim.RELEASE + 75e-6
 
+# the reset falls over 20 ns, and the switch is taken as open at its midpoint
+RELEASE_POINT  = trim.RELEASE + 10e-9
+FIT_WINDOW     = trim.WINDOW
+
 CONTROL = """\
 .control
 set num_threads=1
@@ -52,6 +56,33 @@ def linearity(time, voltage, low=LOW, high=HIGH):
     return float(np.max(np.abs(voltage[inside] - line))), slope
 
 
+def release_levels(time, voltage, rest_time=trim.RELEASE, release=RELEASE_POINT,
+                   window=FIT_WINDOW):
+    """Rest level at rest_time, and the step at the release.
+
+    The step is the line fitted over the window, taken back to the release,
+    less the rest level. Returns (rest in V, step in V).
+    """
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if time.size < 2 or time.size != voltage.size:
+        raise waveform.WaveformError("the waveform is empty or its columns differ in length")
+    start, stop = window
+    if not rest_time <= release < start < stop:
+        raise ValueError("the rest, the release and the fit window must come in that order")
+    if time[0] > rest_time:
+        raise waveform.WaveformError(f"the waveform starts at {time[0]:.4g} s, after the rest")
+    if time[-1] < stop * (1 - 1e-9):
+        raise waveform.WaveformError(f"the waveform ends at {time[-1]:.4g} s, before {stop:.4g} s")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise waveform.WaveformError("too few samples in the fit window")
+
+    rest = float(np.interp(rest_time, time, voltage))
+    slope, offset = np.polyfit(time[inside], voltage[inside], 1)
+    return rest, float(offset + slope * release) - rest
+
+
 def main():
     workdir = Path(os.environ.get("SIGNOFF_DIR", "build/ramp")).resolve()
     header, netlist = ngspice.header_and_netlist()
@@ -71,12 +102,15 @@ def main():
     time, voltage = table[next(iter(table))], waveform.signal(table, "vramp")
     waveform.crossing(time, voltage, END, edge="rise")
     deviation, ramp_slope = linearity(time, voltage)
+    rest, step = release_levels(time, voltage)
 
     print(f"trim_code = {code}")
     print(f"search_slope_mv_us = {slope:.4f}")
     print(f"slope_mv_us = {ramp_slope * 1e-3:.4f}")
     print(f"linearity_mv = {deviation * 1e3:.4f}")
     print(f"untrimmed_ratio = {untrimmed / trim.TARGET_SLOPE:.4f}")
+    print(f"rest_offset_mv = {(rest - trim.START_VOLTAGE) * 1e3:.4f}")
+    print(f"release_step_mv = {step * 1e3:.4f}")
 
 
 if __name__ == "__main__":
