@@ -15,7 +15,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist rtl layout test convert signoff clean
+.PHONY: all netlist rtl layout test convert signoff crossings clean
 
 all: netlist rtl layout
 
@@ -58,6 +58,10 @@ convert: all
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
+
+# benches at crossings of the corner ranges, outside CI
+crossings: all
+	runs/crossings.sh
 
 clean:
 	rm -rf build

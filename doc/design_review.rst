@@ -161,3 +161,147 @@ capacitor). Only 0.43 mV of it builds up between 0.25 and 0.5 V, and about
 forms. The near-trip part is much the same at every input and acts mostly as
 an offset. The model's fit of p(vin), which is not built yet, must absorb it,
 and model_agreement will show whether it does.
+
+5. Review of the first transistor cut
+=====================================
+
+The first cut that converted at every corner was simulated again outside
+sign-off, on copies of its schematic netlists, with the held node floating as
+in the converter. The change that this forced to the plan (section 3 of the
+architecture, the comparator held through tracking) was then read once more.
+The table below lists the findings on the cut. Figures marked with a run name
+come from ``signoff sim`` of that bench at that corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - With vhold floating on 2 pF the held node rose between the hold edge
+       and the trip by 0.47 mV at 0.26 V, 6.10 mV at 0.60 V and 7.18 mV at
+       1.50 V (tt, trim 11). The trip level less the input bowed by 1.56 LSB
+       against its end-point line at tt and 1.11 LSB at ss_cold, and 1.50 V
+       read 493 at ff_cold where the line through 0.35 and 0.85 V gives 495.4.
+       comparator_delay missed it, because its 10 kOhm source restores vhold.
+     - serious
+     - The comparator is clamped through tracking (clamp_h pulls its common
+       source and its first-stage output to vss) and released one clock
+       after the hold edge. The logic samples underflow four clocks after the
+       release. The cut with the comparator live through tracking bowed
+       2.92 mV with a three-point error of 0.54 LSB (hold_shift at tt, the
+       low-overdrive tail in place). Clamped, it bows 0.53 mV and 0.47 mV with
+       0.022 and 0.015 LSB (hold_shift at tt and ss_cold).
+     - rows hold_path_bow and hold_path_three_point at every corner; planted
+       fault comparator_live_in_track
+   * - H2
+     - At ff_cold the hold edge stepped the held node by -2.6 mV at 0.35 V
+       and -1.7 mV at 0.85 and 1.5 V.
+     - minor
+     - The same clamp, so the pair is in one state at every hold edge.
+     - hold_shift, which includes the step in each trip level
+   * - H3
+     - At 1.5 V common mode on 3.0 V at ss_hot the upper of two stacked tail
+       devices sat 15 mV into triode. The tail fell 1.8 % and the delay
+       stepped from 64.7 to 71.9 ns between 1.2 and 1.5 V, most of the
+       7.85 ns spread.
+     - serious
+     - One long tail device (w=96u l=4u) biased near weak inversion from a
+       local diode, which keeps 114 mV of vds above its saturation voltage
+       at 1.6 V on 3.0 V at ss_hot. The spread there fell to 1.84 ns.
+     - row comparator_tail_margin (50 mV) at every corner; delays at 0.25 and
+       1.6 V printed by comparator_delay
+   * - H4
+     - The ramp rested 1.2 to 2.8 mV above vramp0 and stepped -0.8 mV at its
+       release, an offset of 0.5 to 1.1 LSB.
+     - minor
+     - No circuit change. The ramp bench prints rest_offset_mv and
+       release_step_mv, and the offset is one of the untrimmed offsets that
+       the datasheet states. At ss_hot the extracted ramp source gives
+       2.83 mV and -0.83 mV (ramp on signoff/ramp_source.toml).
+     - ramp bench figures; datasheet
+   * - H5
+     - The reference current moved about 4 %/V with vdd, and the gain with
+       it, because DIBL in the eight copies of the beta multiplier moved
+       their drain current.
+     - minor
+     - NMOS cascodes on the 1:8 pair hold its drains at one voltage. The
+       coefficient is 0.27 %/V at ss_hot (startup).
+     - row bias_supply_coefficient, 1 %/V either way
+   * - H6
+     - The live copy of the startup bench converged at ss_hot only through
+       ngspice's transient fallback, and read 0.05 % low.
+     - minor
+     - Nodesets on every node of the live bias and its comparator, and the
+       ramp loads at trim code 31 so that no switched-off stack floats.
+     - startup at every corner
+   * - H7
+     - With vdd up and vdd_logic at 0 V every shifter kept its power-up
+       state, so two mux enables could be on together and join two channel
+       sources through two gates.
+     - minor
+     - Each shifter has a detector of the logic rail, powered from vdd, that
+       holds its output low until vdd_logic rises. Its static current is
+       zero in both states.
+     - row level_shifter_power_up (enables on after 20 us with vdd_logic at
+       0 V, for 1 us and 100 us vdd ramps, must be 0)
+
+6. Review of the change to the hold path
+========================================
+
+The table below lists the cases of the reading of the change and what became
+of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A hold-path bench whose slices wait just below their inputs puts every
+       slice in the cut's low-input state, so it reads little bow while the
+       converter bows 2.6 mV.
+     - serious
+     - Every slice of hold_shift runs the converter's sequence from vramp0
+       at the searched trim, with the release through a level shifter.
+     - hold_path_bow; planted fault comparator_live_in_track, which must fail
+       it
+   * - C2
+     - Switching off the second stage alone leaves the pair's hold-edge state
+       and its bow.
+     - serious
+     - The clamp acts on the pair's common source and the first-stage output.
+       The tail current flows into the clamp, so vbp is not disturbed.
+     - hold_shift
+   * - C3
+     - Code 1 lies near 0.245 V and code 511 near 1.6 V at 21.1 mV/us, outside
+       the 0.3 to 1.5 V that the benches covered, and the tail was already in
+       triode at 1.5 V.
+     - serious
+     - hold_shift covers 0.25 to 1.6 V, and comparator_delay prints delays at
+       0.25 and 1.6 V and the tail margin at 1.6 V.
+     - rows hold_path_bow and comparator_tail_margin
+   * - C4
+     - An analog mid-point error of 0.55 LSB can read 1.5 LSB after
+       quantisation and fail the 1 LSB three-point row.
+     - serious
+     - The analog three-point error from noiseless trip levels is held to
+       0.5 LSB.
+     - row hold_path_three_point
+   * - C5
+     - Power-up with vdd before vdd_logic, as H7.
+     - minor
+     - As H7.
+     - row level_shifter_power_up
+
+Section 4 took the near-trip hold shift for an offset that the model would
+absorb. The bow of H1 shows that this was wrong for inputs within about
+0.35 V of vramp0, and the clamp replaces that assumption.

@@ -88,6 +88,35 @@ input device into triode at low common mode, and the delay reached 450 ns at
 A w=16u l=1.5u pair of the same area raised the hold shift from 6.7 to 8.3 mV.
 The pair stays at w=24u l=1u.
 
+2.7 Tail in triode at the top of the code range
+-----------------------------------------------
+
+Two stacked l=2u tail devices left the upper one 15 mV into triode at 1.5 V
+common mode on 3.0 V at ss_hot, and the delay stepped by 7.2 ns between 1.2
+and 1.5 V. One w=96u l=4u device near weak inversion, biased from its own
+diode, keeps 114 mV above saturation at 1.6 V, and the spread at ss_hot fell
+from 7.85 to 1.84 ns (comparator_delay at ss_hot).
+
+2.8 Hold path bow with the comparator live through tracking
+-----------------------------------------------------------
+
+With the pair live through tracking, inputs within about 0.35 V of vramp0
+started with the hold-side channel partly formed, and the trip level less the
+input bowed 2.92 mV with a three-point error of 0.54 LSB (hold_shift at tt).
+The common source and the first-stage output are now clamped to vss through
+tracking and released one clock after the hold edge, which gives 0.53 mV and
+0.022 LSB (hold_shift at tt).
+
+2.9 Glitch at the release
+-------------------------
+
+At the release the first stage swings up from vss before the mirror takes
+over, and for low inputs the comparator's output pulsed (hold_shift
+waveforms at tt). A sample taken in the clock after the release could have
+read the pulse as an underflow. The hold phase lasts five clocks, and the
+sample is taken four clocks after the release, once the live output has
+settled and passed the synchroniser.
+
 3. Control logic
 ================
 
@@ -104,6 +133,12 @@ change.
 A ``let`` of ``vdd/2`` after ``tran`` picked up the node vector vdd and failed.
 Thresholds are now set before the transient, and only the needed nodes are
 saved. Comparisons in ``.control`` use ``gt`` because ``>`` redirects output.
+
+3.3 Keyword as a port name
+--------------------------
+
+The comparator's release output was first named ``release``, which is a
+SystemVerilog keyword, and Icarus refused the module. It is ``cmp_live``.
 
 4. Bias and ramp
 ===============
@@ -161,6 +196,30 @@ trip.
 xschem exited with code 10 and no message when a symbol's pin directions did
 not match the schematic's port pins. Every ramp_source port is now inout.
 
+4.8 Reference against supply
+----------------------------
+
+The eight copies of the beta multiplier sat at the PMOS mirror's drain
+voltage, and DIBL moved the reference current by about 4 %/V. An NMOS cascode
+over the 1:8 pair, with its gate one VGS above vbn, holds their drains, and the
+coefficient is 0.27 %/V at ss_hot (startup at ss_hot).
+
+4.9 Operating point of the start-up bench at ss_hot
+---------------------------------------------------
+
+The live bias converged only through ngspice's transient fallback, because
+the ramp loads at trim code 10 left the switched-off stacks floating on
+leakage. The loads run at code 31, which loads vbp and vbpc as every code
+does, and every node of the live copy has a nodeset.
+
+4.10 Level shifters at power-up
+-------------------------------
+
+With vdd up and vdd_logic at 0 V the cross-coupled pair kept whatever state
+it powered up in, and two mux enables could be on at once. A latch on vdd,
+set by the logic rail itself and held by a gate capacitor to vdd while the
+rail is at 0 V, now pulls each output low until vdd_logic rises.
+
 5. Whole converter
 ==================
 
@@ -171,3 +230,11 @@ The operating point of the joined converter did not converge in ten minutes
 (dynamic gmin stepping, with the first ramp source). The conversion bench now
 starts from a 1 us supply ramp with ``uic`` and resets the logic once the
 rails are up, as a part powers up.
+
+5.2 Run time of the hold-path bench
+-----------------------------------
+
+The twelve slices of hold_shift took 8.5 CPU minutes with the default sparse
+solver and a 20 ns step. KLU and a 100 ns largest step, which still puts
+several points on each clock edge through the buffers' own edges, bring the
+whole bench, trim search included, to about 3.5 minutes at tt.
