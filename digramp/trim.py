@@ -58,9 +58,17 @@ class TrimError(RuntimeError):
     pass
 
 
-def defines(netlist, cell):
-    text = Path(netlist).read_text()
-    return re.search(rf"^\s*\.subckt\s+{cell}\b", text, re.IGNORECASE | re.MULTILINE) is not None
+INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?', re.IGNORECASE | re.MULTILINE)
+
+
+def defines(netlist, cell, header=None):
+    """Whether the netlist, or a file that the header includes, defines cell."""
+    texts = [Path(netlist).read_text()]
+    if header is not None:
+        texts += [Path(path).read_text() for path in INCLUDE.findall(Path(header).read_text())
+                  if path.endswith(".spice") and Path(path).is_file()]
+    subckt = re.compile(rf"^\s*\.subckt\s+{cell}\b", re.IGNORECASE | re.MULTILINE)
+    return any(subckt.search(text) for text in texts)
 
 
 def trim_sources(code):
@@ -71,7 +79,7 @@ def trim_sources(code):
 def ramp_circuit(code, header, netlist):
     """Bias, ramp source and capacitor at one trim code, loaded by the comparator."""
     for cell in ("bias", "ramp_source", "ramp_cap", "comparator"):
-        if not defines(netlist, cell):
+        if not defines(netlist, cell, header):
             raise TrimError(f"the bench's cells lack {cell}, which the ramp needs")
     return CIRCUIT.format(header=header, netlist=netlist, hold=HOLD_VOLTAGE,
                           trim_sources=trim_sources(code), start=START_VOLTAGE,

@@ -147,7 +147,24 @@ def test_ramp_needs_the_comparator_as_load(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt bias vdd vss vbp vbpc\n.ends\n.subckt ramp_source a\n.ends\n"
                        ".subckt ramp_cap a\n.ends\n")
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
     with pytest.raises(trim.TrimError):
-        trim.ramp_circuit(11, "header.spice", netlist)
+        trim.ramp_circuit(11, header, netlist)
     netlist.write_text(netlist.read_text() + ".subckt comparator a\n.ends\n")
-    assert "xcomparator" in trim.ramp_circuit(11, "header.spice", netlist)
+    assert "xcomparator" in trim.ramp_circuit(11, header, netlist)
+
+
+# ---------------------------------------------------------------- cells found through the header
+
+def test_cell_in_a_file_that_the_header_includes_is_found(tmp_path):
+    fixture = tmp_path / "bias.spice"
+    fixture.write_text(".subckt bias vdd vss vbp vbpc\n.ends\n")
+    header = tmp_path / "header.spice"
+    header.write_text(f'.temp 27\n.include "{fixture}"\n')
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ramp_source vdd iout\n.ends\n")
+    assert trim.defines(netlist, "bias", header)
+    assert trim.defines(netlist, "ramp_source", header)
+    assert not trim.defines(netlist, "bias")
+    assert not trim.defines(netlist, "comparator", header)

@@ -11,7 +11,7 @@ A four-input mux selects the channel, and a bottom-plate track-and-hold samples 
               ▲ reset      ▲ iramp                             │ vbp                        ▼
               │        ramp_source ◄── bias ───────────────────┘            dig_ramp_ctrl (SV, 1.2 V)
               │            ▲ trim[4:0]                                      │ code[8:0], ready,
-   level_shifter x11 ◄─────┴──── mux enables, track, reset ◄────────────────┘ overflow, underflow
+   level_shifter x12 ◄─────┴──── mux enables, track, reset, cmp_live ◄──────┘ overflow, underflow
 ```
 
 ## 1. Pins
@@ -44,15 +44,15 @@ A conversion runs through the phases below. The comparator output is synchronise
 |---|---|---|---|---|
 | idle | until start | 0 | 1 | held at 0 |
 | track | 32 | 1 | 1 | 0 |
-| hold | 1 | 0 | 1 | 0, synchronised cmp sampled |
+| hold | 5 | 0 | 1 | 0; comparator released after the first, synchronised cmp sampled in the last |
 | convert | up to 514 | 0 | 0 | counts up |
 | done | 1 | 0 | 1 | code stored, ready high |
 
-The mux stays on through the hold clock and is switched off for the conversion. ready, the code and the flags hold until the next track phase begins. A start that was low since the last conversion began starts the next one at the following clock edge. A start held high repeats conversions every 1000 clocks, which gives 8 kS/s.
+The comparator is clamped while cmp_live is low, from reset through tracking, and released one clock after the hold edge (section 3.1). The mux stays on through the first hold clock and is switched off for the conversion. ready, the code and the flags hold until the next track phase begins. A start that was low since the last conversion began starts the next one at the following clock edge. A start held high repeats conversions every 1000 clocks, which gives 8 kS/s.
 
 ### 2.2 Out-of-range inputs
 
-An input below the ramp start leaves the comparator tripped before the ramp is released. The logic sees this in the hold clock, stores 0 with underflow and runs no conversion. An input above the ramp's end gives 511 with overflow after 514 convert clocks.
+An input below the ramp start leaves the comparator tripped before the ramp is released. The logic samples the synchronised comparator in the last hold clock, four clocks after the release, stores 0 with underflow and runs no conversion. An input above the ramp's end gives 511 with overflow after 514 convert clocks.
 
 ### 2.3 Trim
 
@@ -68,20 +68,28 @@ Every figure in section 4 is taken after the trim has been set at that corner, b
 
 ## 3. Design
 
-Each leaf block is an xschem schematic in xschem/, with the reason for each device size beside it. spice/dig_ramp_analog.spice joins the leaves and the eleven level shifters by hand. rtl/dig_ramp_ctrl.sv is the control logic, and spice/dig_ramp_logic.spice places it in ngspice through d_cosim and Icarus, behind kit standard-cell buffers.
+Each leaf block is an xschem schematic in xschem/, with the reason for each device size beside it. spice/dig_ramp_analog.spice joins the leaves and the twelve level shifters by hand. rtl/dig_ramp_ctrl.sv is the control logic, and spice/dig_ramp_logic.spice places it in ngspice through d_cosim and Icarus, behind kit standard-cell buffers.
 
 The blocks and their budgets are listed below.
 
 | block | content | budget |
 |---|---|---|
-| bias | beta multiplier with an rppd resistor and a start-up path | 5 uA reference, settles within 10 us |
-| comparator | PMOS pair with its n-well on vdd, NMOS mirror load, long-channel tail, NMOS common-source stage, inverter | 100 ns delay, 15 ns spread over 0.3 to 1.5 V, 2 mV offset sigma, 80 uA |
+| bias | beta multiplier with an rppd resistor, cascoded 1:8 pair and a start-up path | 5 uA reference, settles within 10 us, 1 %/V or less against vdd |
+| comparator | PMOS pair with its n-well on vdd, NMOS mirror load, long-channel tail from a local low-overdrive bias, NMOS common-source stage, inverter, clamp on the common source and first-stage output | 100 ns delay, 15 ns spread over 0.3 to 1.5 V, 50 mV tail margin at 1.6 V, 2 mV offset sigma, 80 uA |
 | ramp_source | cascoded PMOS units, a base and five binary trim groups | 0.4 uA, 1 GOhm up to 1.6 V |
 | ramp_cap | 20 pF cap_cmim, NMOS reset switch to vramp0 | settles to 0.1 mV in 3 us |
 | track_hold | 2 pF cap_cmim, bottom plate on vss, transmission gate with half-size dummies | 0.25 mV settling, pedestal bow and droop |
 | mux4 | four transmission gates | 5 kOhm or less |
-| level_shifter | cross-coupled PMOS, NMOS pull-downs from the 1.2 V side | 20 ns, no static current |
+| level_shifter | cross-coupled PMOS, NMOS pull-downs from the 1.2 V side, detector of the logic rail that holds the output low while vdd_logic is off | 20 ns, no static current, every output low while vdd is up and vdd_logic is not |
 | level_down | inverter on vdd_logic | 10 ns |
+
+### 3.1 Hold path
+
+The held node floats on 2 pF through the conversion, and the comparator's hold-side device moves charge onto it as the ramp approaches. That charge is set by the comparator's state at the hold edge and at the trip. The state at the trip is the balanced one for every input, so the comparator is clamped to one fixed state through tracking: clamp_h, the level-shifted inverse of cmp_live, pulls the pair's common source and the first-stage output to vss, and the tail current flows into the clamp so that vbp is not disturbed. The logic releases the comparator one clock after the hold edge. The remaining shift, about 6.6 to 9.1 mV over the code range at tt, is then an offset and a gain error that the trim and the model absorb, and its bow against the end-point line is held to 1.0 mV (hold_path_bow).
+
+### 3.2 Layout
+
+The ramp source, the comparator and the bias are drawn in Magic, each by one Tcl script in layout/ that writes build/layout/CELL.mag and CELL.gds. Every row that uses a drawn block simulates its extraction (capacitance only). doc/plot_layouts.py draws the pictures in doc/ from the GDS.
 
 ## 4. Results
 
