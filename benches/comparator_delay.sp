@@ -48,6 +48,13 @@ xbias_top vdd 0 vbp_top vbpc_top bias
 xcmp_top  vdd 0 top_common top_common vbp_top vbpc_top 0 out_top comparator
 vtop      top_common 0 1.6
 
+* A copy of the tail device is set to the top copy's gate and drain voltages
+* after its operating point, because an extracted comparator renumbers its
+* devices and only its nets can be probed.
+vreplica_gate  replica_gate  0 0
+vreplica_drain replica_drain 0 0
+xreplica replica_drain replica_gate vdd vdd sg13_hv_pmos w=96u l=4u ng=8 as=21.84p ad=18.24p ps=123.6u pd=99.04u
+
 .csparam half_logic = {vdd_logic/2}
 .csparam stop       = {start + lead/slope + 0.5u}
 .csparam settled    = {start}
@@ -59,10 +66,16 @@ set num_threads=1
 save ramp_0p3 hold_0p3 cmp_0p3 ramp_0p6 hold_0p6 cmp_0p6 ramp_0p9 hold_0p9 cmp_0p9
 save ramp_1p2 hold_1p2 cmp_1p2 ramp_1p5 hold_1p5 cmp_1p5
 save ramp_0p25 hold_0p25 cmp_0p25 ramp_1p6 hold_1p6 cmp_1p6
+save xcmp_top.vtail xcmp_top.common_source
 
 * tail margin, vds less the saturation voltage
 op
-let tail_margin_mv = 1e3 * (@n.xcmp_top.xm10.nsg13_hv_pmos[vds] - @n.xcmp_top.xm10.nsg13_hv_pmos[vdss])
+let tail_gate  = v(xcmp_top.vtail)
+let tail_drain = v(xcmp_top.common_source)
+alter vreplica_gate  dc = $&tail_gate
+alter vreplica_drain dc = $&tail_drain
+op
+let tail_margin_mv = 1e3 * (@n.xreplica.nsg13_hv_pmos[vds] - @n.xreplica.nsg13_hv_pmos[vdss])
 echo "tail_margin_mv = $&tail_margin_mv"
 
 tran 1n $&stop 0 2n
