@@ -65,12 +65,12 @@ vhold       hold 0 0.9
 * ---------------------------------------------------------------- reference probes
 * A copy of the bias reference unit, its drain held 1.2 V below the supply as
 * the diode's own drain is.
-xprobe_fast drain_fast vbp_fast vdd_fast vdd_fast sg13_hv_pmos w=2u l=2u ng=1 m=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xprobe_slow drain_slow vbp_slow vdd_slow vdd_slow sg13_hv_pmos w=2u l=2u ng=1 m=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xprobe_live drain_live vbp_live vdd_live vdd_live sg13_hv_pmos w=2u l=2u ng=1 m=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xprobe_fast drain_fast vbp_fast vdd_fast vdd_fast sg13_hv_pmos w=2u l=2u ng=2 m=1
++ as=0.68p ad=0.38p ps=5.36u pd=2.76u
+xprobe_slow drain_slow vbp_slow vdd_slow vdd_slow sg13_hv_pmos w=2u l=2u ng=2 m=1
++ as=0.68p ad=0.38p ps=5.36u pd=2.76u
+xprobe_live drain_live vbp_live vdd_live vdd_live sg13_hv_pmos w=2u l=2u ng=2 m=1
++ as=0.68p ad=0.38p ps=5.36u pd=2.76u
 vprobe_fast vdd_fast drain_fast 1.2
 vprobe_slow vdd_slow drain_slow 1.2
 vprobe_live vdd_live drain_live 1.2

@@ -100,9 +100,9 @@ def bias():
         s.pin(kind, -400, -400 + 20 * k, net)
 
     # core mirror
-    s.mos("pmos", "M1", 0, -200, "vbp", "vbp", "vdd", "vdd", 2, 2,
-          note="reference unit of the vbp interface, 5 uA at tt")
-    s.mos("pmos", "M2", 300, -200, "vbnc", "vbp", "vdd", "vdd", 2, 2,
+    s.mos("pmos", "M1", 0, -200, "vbp", "vbp", "vdd", "vdd", 2, 2, 2,
+          note="reference unit of the vbp interface, 5 uA at tt; two fingers, drawn common-centroid with M2")
+    s.mos("pmos", "M2", 300, -200, "vbnc", "vbp", "vdd", "vdd", 2, 2, 2,
           note="copy of M1, feeds the diode stack M22 and M3")
     s.mos("nmos", "M3", 300, 0, "vbn", "vbn", "vss", "vss", 40, 2, 4,
           note="moderate inversion keeps the current near PTAT; long against DIBL")
