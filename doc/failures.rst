@@ -238,3 +238,48 @@ The twelve slices of hold_shift took 8.5 CPU minutes with the default sparse
 solver and a 20 ns step. KLU and a 100 ns largest step, which still puts
 several points on each clock edge through the buffers' own edges, bring the
 whole bench, trim search included, to about 3.5 minutes at tt.
+
+6. Layout
+=========
+
+6.1 Coupling from the comparator's output to stage2
+---------------------------------------------------
+
+The first placement of the comparator gave 50.5 to 52 ns of delay at tt
+against 37 to 38.5 ns on the schematic. The output ran beside stage2 with
+2.9 fF between them, which the output inverter's gain multiplies. The small
+devices were placed again so that stage1, stage2 and out run short and two
+tracks apart, and the coupling fell to 0.5 fF.
+
+6.2 Tail margin probe on an extracted comparator
+------------------------------------------------
+
+comparator_delay read the tail's vds and saturation voltage from the device
+M10, which the extraction renumbers into eight fingers, so every extracted
+run was void. The bench now copies the tail device at the top level and sets
+its gate and drain to the comparator's vtail and common-source voltages from
+the operating point.
+
+6.3 Bias mirror drawn as narrow fingers
+---------------------------------------
+
+Drawn common-centroid, M1 and M2 became two 1 um fingers each, and the
+reference read 4 to 5 % less current than with one 2 um device, because of
+the narrow-width effect. The schematic and the start-up bench's probe now
+use the same two fingers, so schematic and layout agree.
+
+6.4 Substrate ties in the bias array
+------------------------------------
+
+The 3 by 3 array of the 1:8 pair left the centre of its middle and top rows
+more than 20 um from the tap ring (four LU.b violations in the project's own
+check; the kit's deck, which flags only N+ areas wholly out of reach, passed
+it). Two tap strips between the rows join the vss spines on both sides.
+
+6.5 Start-up transient with schematic loads
+-------------------------------------------
+
+With the extracted bias and the ramp source and comparator from their
+schematics, the 1 us supply ramp at ss_cold stopped with "timestep too
+small" at 0.69 us. The bias configuration now loads vbp with the drawn ramp
+source and comparator, as the converter does, and converges.

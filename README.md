@@ -89,7 +89,19 @@ The held node floats on 2 pF through the conversion, and the comparator's hold-s
 
 ### 3.2 Layout
 
-The ramp source, the comparator and the bias are drawn in Magic, each by one Tcl script in layout/ that writes build/layout/CELL.mag and CELL.gds. Every row that uses a drawn block simulates its extraction (capacitance only). doc/plot_layouts.py draws the pictures in doc/ from the GDS.
+The ramp source, the comparator and the bias are drawn in Magic, each by one Tcl script in layout/ that writes build/layout/CELL.mag and CELL.gds (`make layout`). Every row that uses a drawn block simulates its extraction (capacitance only). The table gives each drawn block, its matching and its area, as the sign-off's LVS measures it.
+
+| block | matching | area (um2) |
+|---|---|---|
+| ramp_source | 0.3/7.8 um units in a 6 by 20 array with a ring of dummies; base and trim groups take row pairs mirrored about the centre, so every group shares one centroid | 2585 |
+| comparator | input pair as eight 6/1 um fingers in ABBA order, mirror as four fingers each (8 and 7.5 um in all) in the same order, dummies at both ends; n-tap ring on vdd, p-tap ring on vss | 1910 |
+| bias | 1:8 pair as a 3 by 3 array with the diode in the centre and dummy rows around it; PMOS mirror as two 1 um fingers each in ABBA order with dummies; rppd between two dummy resistors; tap strips between the array's rows | 3978 |
+
+Each drawn block also passes the project's own measurement of two of the kit's rules (digramp/rules.py, the layout_rules bench): every part of an N+ area outside an n-well lies within 20 um of a substrate tie (LU.b), and the space beside wide Metal1 to Metal5 and TopMetal2 lines meets its rule. The pictures below are drawn from the GDS by doc/plot_layouts.py.
+
+![ramp source](doc/layout_ramp_source.png)
+![comparator](doc/layout_comparator.png)
+![bias](doc/layout_bias.png)
 
 ## 4. Results
 
@@ -165,15 +177,18 @@ The project needs the tools below on PATH, and the IHP SG13G2 kit under $PDK_ROO
 | xschem | netlists of the leaf schematics |
 | ngspice with XSPICE and d_cosim | every bench |
 | Icarus Verilog (iverilog, vvp) | the control logic, alone and inside ngspice |
+| Magic | the drawn blocks |
 | signoff | the project's sign-off |
-| Python 3 with NumPy and pytest | command benches and tests |
+| Python 3 with NumPy, pytest and the klayout module | command benches, layout rule checks, layout pictures and tests |
 
 The two commands below convert at the typical corner and run the tests.
 
     make convert          # trim search, then 0.85, 0.35 and 0.6 V; prints the three codes
-    make test             # pytest: measurement code and the control logic's testbench
+    make test             # pytest: measurement code, rule checks and the control logic's testbench
 
-`make signoff` runs `signoff run signoff/dig_ramp.toml`, which runs every bench at every corner and judges each figure against the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending, the list of figures not yet met and of parts not yet built. .ci/run installs what it needs, builds everything from source, runs the tests and the sign-off, and prints signoff/pending.
+`make crossings` runs the conversion, hold_shift, comparator_noise and comparator_offset benches at the crossings of section 4.4, outside the sign-off (runs/crossings.toml, runs/crossings.sh).
+
+`make signoff` runs `signoff run signoff/dig_ramp.toml`, which runs every bench at every corner and judges each figure against the specification's limits. The last line of every `signoff run` is its verdict, and only SIGNOFF PASS is signed off. signoff/comparator.toml, signoff/bias.toml and signoff/ramp_source.toml check each drawn block's DRC on the kit's KLayout deck, its LVS match and its own row on its extraction. SIGNOFF OPEN means that every failure stands in signoff/pending, the list of figures not yet met and of parts not yet built. .ci/run installs what it needs, builds everything from source, runs the tests and the sign-off, and prints signoff/pending.
 
 ## 6. References
 
