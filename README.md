@@ -109,7 +109,7 @@ All figures below come from one sign-off run, `signoff run signoff/dig_ramp.toml
 
 ### 4.1 Specification rows
 
-The table gives each row of the specification with its figure at each corner of section 4.4 at which the row applies.
+The table gives each row of the specification with its figure at each corner of section 4.5 at which the row applies.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
@@ -151,9 +151,22 @@ The project adds the rows below, which cover the design review's cases.
 
 A droop of 0.000 mV is below the bench's 1 uV resolution. The track-and-hold's pedestal bows by 0.24 to 0.26 mV against the input after its best-fit line (hand runs of the track-and-hold at five inputs from 0.3 to 1.5 V, at each corner), which fills the share that the INL budget gives it.
 
-Some blocks were also run by hand, outside sign-off, at crossings that the locked corners do not cover. The level shifter switched in 1.15 ns at sf, -40 C with 1.08 V logic against 3.6 V. The track-and-hold settled to 0.068 mV with 0.025 mV of droop at ff, 3.0 V, 85 C. The comparator's delay spread was 5.4 ns at ff, 3.0 V, 85 C. The untrimmed slope stayed within 0.74 to 1.39 of nominal over fifteen corners and crossings, passives at both extremes included. The conversion, offset and noise benches have not been run at the crossings.
+### 4.4 Crossings
 
-### 4.4 Corners
+The converter's own benches were also run outside sign-off at crossings of the ranges that the locked corners keep apart, by `make crossings` on commit f6dd0b4, with the comparator, the bias and the ramp source extracted. The table gives each crossing and its figures. Offset sigma is over 30 seeded samples, and the noise is an estimate from .noise. Every figure meets the limit of its row.
+
+| crossing | process | vdd (V) | temperature (C) | res, cap, hbt | vdd_logic (V) | trim code | codes at 0.85, 0.35, 0.6 V | three-point error (LSB) | power (mW) | hold_path_bow (mV) | hold_path_three_point (LSB) | offset sigma (mV) | noise (mV rms) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff_hot_low | ff | 3.0 | 85 | bcs | 1.32 | 4 | 235, 41, 138 | 0 | 0.191 | 0.407 | 0.035 | 1.63 | 0.025 |
+| sf_cold_high | sf | 3.6 | -40 | typical | 1.08 | 16 | 239, 41, 140 | 0 | 0.147 | 0.398 | 0.015 | 1.60 | 0.019 |
+| ss_cold_high | ss | 3.6 | -40 | wcs | 1.08 | 23 | 241, 41, 141 | 0 | 0.131 | 0.405 | 0.009 | 1.61 | 0.019 |
+| fs_hot_low | fs | 3.0 | 85 | typical | 1.32 | 9 | 239, 41, 140 | 0 | 0.168 | 0.430 | 0.021 | 1.64 | 0.025 |
+| ss_cold_bcs | ss | 3.0 | -40 | bcs | 1.08 | 8 | 242, 42, 142 | 0 | 0.137 | 0.554 | 0.022 | 1.60 | 0.018 |
+| ff_cold_wcs | ff | 3.6 | -40 | wcs | 1.32 | 25 | 237, 40, 139 | 0.5 | 0.130 | 0.519 | 0.014 | 1.62 | 0.019 |
+
+Before the layouts, some blocks were run by hand at crossings as well. The level shifter switched in 1.15 ns at sf, -40 C with 1.08 V logic against 3.6 V. The track-and-hold settled to 0.068 mV with 0.025 mV of droop at ff, 3.0 V, 85 C. The untrimmed slope stayed within 0.74 to 1.39 of nominal over fifteen corners and crossings, passives at both extremes included.
+
+### 4.5 Corners
 
 The corners are given below. The logic rail is the corner's vdd_logic.
 
@@ -164,9 +177,9 @@ The corners are given below. The logic rail is the corner's vdd_logic.
 | ss_cold | ss | 3.0 | -40 | wcs | 1.08 |
 | ff_cold | ff | 3.6 | -40 | bcs | 1.32 |
 
-### 4.5 Not yet measured
+### 4.6 Not yet measured
 
-The model and its rows, the control logic's bench against the model, the OpenROAD flow of the logic, the layouts of the comparator, bias and ramp source, the planted faults and the project's own rule scripts are not built yet. signoff/pending lists each of them with its reason.
+The model and its rows, the control logic's bench against the model, the OpenROAD flow of the logic, the planted faults of the model and of the logic, and the datasheet are not built yet. signoff/pending lists each of them with its reason.
 
 ## 5. Build and test
 
