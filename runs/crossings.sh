@@ -14,15 +14,18 @@ BENCHES=${BENCHES:-"conversion hold_shift comparator_noise comparator_offset"}
 mkdir -p "$OUT"
 
 # ---------------------------------------------------------------- runs
-# One run folder and one ngspice thread per job. The offset bench draws 30
-# seeded samples, as the cold corners' own offset row does.
+# One run folder and one ngspice thread per job. Only the offset bench draws
+# samples, 30 seeded ones as at the cold corners, since --samples reaches
+# every bench that it runs.
 
 for corner in $CORNERS; do
     for bench in $BENCHES; do
         echo "$bench $corner"
     done
 done | xargs -P "$JOBS" -L 1 sh -c '
-    "$0" sim runs/crossings.toml "$1" --corner "$2" --samples 30 -j 1 \
+    samples=""
+    [ "$1" = comparator_offset ] && samples="--samples 30"
+    "$0" sim runs/crossings.toml "$1" --corner "$2" $samples -j 1 \
         --out "'"$OUT"'/$1.$2" > "'"$OUT"'/$1.$2.log" 2>&1
     echo "$1 $2 exit $?"' "$SIGNOFF"
 
