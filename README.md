@@ -153,7 +153,7 @@ A droop of 0.000 mV is below the bench's 1 uV resolution. The track-and-hold's p
 
 ### 4.4 Crossings
 
-The converter's own benches were also run outside sign-off at crossings of the ranges that the locked corners keep apart, by `make crossings` on commit f6dd0b4, with the comparator, the bias and the ramp source extracted. The table gives each crossing and its figures. Offset sigma is over 30 seeded samples, and the noise is an estimate from .noise. Every figure meets the limit of its row.
+The converter's own benches were also run outside sign-off at crossings of the ranges that the locked corners keep apart, by `make crossings` (runs/crossings.sh of commit 38bb39f) on the circuits of commit f6dd0b4, with the comparator, the bias and the ramp source extracted. The table gives each crossing and its figures. Offset sigma is over 30 seeded samples, and the noise is an estimate from .noise. Every figure meets the limit of its row.
 
 | crossing | process | vdd (V) | temperature (C) | res, cap, hbt | vdd_logic (V) | trim code | codes at 0.85, 0.35, 0.6 V | three-point error (LSB) | power (mW) | hold_path_bow (mV) | hold_path_three_point (LSB) | offset sigma (mV) | noise (mV rms) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
