@@ -194,8 +194,10 @@ come from ``signoff sim`` of that bench at that corner.
        after the hold edge. The logic samples underflow four clocks after the
        release. The cut with the comparator live through tracking bowed
        2.92 mV with a three-point error of 0.54 LSB (hold_shift at tt, the
-       low-overdrive tail in place). Clamped, it bows 0.53 mV and 0.47 mV with
-       0.022 and 0.015 LSB (hold_shift at tt and ss_cold).
+       low-overdrive tail in place). Clamped, it bows 0.45 to 0.63 mV with
+       0.009 to 0.025 LSB at the four corners, with the comparator, bias and
+       ramp source extracted (CI run on commit e2cc4da), and 0.40 to 0.55 mV
+       at the six crossings.
      - rows hold_path_bow and hold_path_three_point at every corner; planted
        fault comparator_live_in_track
    * - H2
@@ -211,8 +213,9 @@ come from ``signoff sim`` of that bench at that corner.
        7.85 ns spread.
      - serious
      - One long tail device (w=96u l=4u) biased near weak inversion from a
-       local diode, which keeps 114 mV of vds above its saturation voltage
-       at 1.6 V on 3.0 V at ss_hot. The spread there fell to 1.84 ns.
+       local diode, which keeps 119 mV of vds above its saturation voltage
+       at 1.6 V on 3.0 V at ss_hot. The spread there fell to 2.8 ns on the
+       extracted comparator (CI run on commit e2cc4da).
      - row comparator_tail_margin (50 mV) at every corner; delays at 0.25 and
        1.6 V printed by comparator_delay
    * - H4
@@ -230,15 +233,20 @@ come from ``signoff sim`` of that bench at that corner.
        their drain current.
      - minor
      - NMOS cascodes on the 1:8 pair hold its drains at one voltage. The
-       coefficient is 0.27 %/V at ss_hot (startup).
+       coefficient is 0.26 to 0.32 %/V at the four corners with the bias
+       extracted (startup, CI run on commit e2cc4da).
      - row bias_supply_coefficient, 1 %/V either way
    * - H6
      - The live copy of the startup bench converged at ss_hot only through
        ngspice's transient fallback, and read 0.05 % low.
      - minor
      - Nodesets on every node of the live bias and its comparator, and the
-       ramp loads at trim code 31 so that no switched-off stack floats.
-     - startup at every corner
+       ramp loads at trim code 31 so that no switched-off stack floats. This
+       converged on the schematic, but with the bias extracted the operating
+       point falls back again at tt and ss_hot, because of the unpowered
+       copies' ramp capacitors. The live current then lies 0.02 % below a
+       converged operating point of the live copy alone (hand run at tt).
+     - startup at every corner; open in signoff/pending
    * - H7
      - With vdd up and vdd_logic at 0 V every shifter kept its power-up
        state, so two mux enables could be on together and join two channel

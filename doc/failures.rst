@@ -283,3 +283,15 @@ With the extracted bias and the ramp source and comparator from their
 schematics, the 1 us supply ramp at ss_cold stopped with "timestep too
 small" at 0.69 us. The bias configuration now loads vbp with the drawn ramp
 source and comparator, as the converter does, and converges.
+
+6.6 Operating point of the start-up bench with the bias extracted
+-----------------------------------------------------------------
+
+With the bias extracted, the startup bench's operating point at tt and
+ss_hot again converged only through ngspice's transient fallback. Hand runs
+of its deck at tt showed that it converges by gmin stepping once the live
+copy stands alone, or once the ramp capacitors of the two unpowered copies
+lose either their cap_cmim units or their reset switch. Nodesets on the
+unpowered copies' nodes, a 1 GOhm path on their ramps, and more gmin or
+source steps did not help. The fallback's live current lies 0.02 % below
+that of the live copy alone. The item stays open.

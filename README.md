@@ -58,7 +58,7 @@ An input below the ramp start leaves the comparator tripped before the ramp is r
 
 The ramp slope spreads with process, supply and temperature, and trim[4:0] sets it. The trim multiplies the untrimmed current by 0.64 to 1.70 in steps of 5.5 % or less, and a group is on while its trim bit is 1. The code that gives the lowest slope not below 20 mV/us is the right one.
 
-One setting holds only over a narrow temperature span, because the bias current follows temperature. Between ss_hot (85 C) and ss_cold (-40 C) the untrimmed slope falls from 0.893 to 0.740 of nominal (ramp bench, schematic), about 0.15 % per kelvin. A part trimmed to 20.0 mV/us drops below 19.5 mV/us, where inputs near 1.5 V overflow, after it cools by about 15 K, and its codes read about 0.15 % low for each kelvin it warms. The trim must therefore be set again whenever the die temperature has moved by 10 K or more since the last trim. The following procedure uses the spare input.
+One setting holds only over a narrow temperature span, because the bias current follows temperature. Between ss_hot (85 C) and ss_cold (-40 C) the untrimmed slope falls from 0.878 to 0.700 of nominal (ramp bench, section 4.2), about 0.16 % per kelvin. A part trimmed to 20.0 mV/us drops below 19.5 mV/us, where inputs near 1.5 V overflow, after it cools by about 15 K, and its codes read about 0.16 % low for each kelvin it warms. The supply matters far less: the reference current moves by 0.26 to 0.32 %/V with vdd (bias_supply_coefficient, section 4.3), so the gain moves by 0.2 % or less over 3.0 to 3.6 V, and a change of supply needs no new trim. The trim must therefore be set again whenever the die temperature has moved by 10 K or more since the last trim. The following procedure uses the spare input.
 
 1. Apply a known voltage near the top of the range (for example 1.45 V) to ain3.
 2. Convert it with trim codes chosen by successive approximation, from the top bit down.
@@ -85,7 +85,7 @@ The blocks and their budgets are listed below.
 
 ### 3.1 Hold path
 
-The held node floats on 2 pF through the conversion, and the comparator's hold-side device moves charge onto it as the ramp approaches. That charge is set by the comparator's state at the hold edge and at the trip. The state at the trip is the balanced one for every input, so the comparator is clamped to one fixed state through tracking: clamp_h, the level-shifted inverse of cmp_live, pulls the pair's common source and the first-stage output to vss, and the tail current flows into the clamp so that vbp is not disturbed. The logic releases the comparator one clock after the hold edge. The remaining shift, about 6.6 to 9.1 mV over the code range at tt, is then an offset and a gain error that the trim and the model absorb, and its bow against the end-point line is held to 1.0 mV (hold_path_bow).
+The held node floats on 2 pF through the conversion, and the comparator's hold-side device moves charge onto it as the ramp approaches. That charge is set by the comparator's state at the hold edge and at the trip. The state at the trip is the balanced one for every input, so the comparator is clamped to one fixed state through tracking: clamp_h, the level-shifted inverse of cmp_live, pulls the pair's common source and the first-stage output to vss, and the tail current flows into the clamp so that vbp is not disturbed. The logic releases the comparator one clock after the hold edge. The remaining shift, 3.7 to 5.4 mV over the code range at tt (section 4.3), is then an offset and a gain error that the trim and the model absorb, and its bow against the end-point line is held to 1.0 mV (hold_path_bow).
 
 ### 3.2 Layout
 
@@ -105,38 +105,43 @@ Each drawn block also passes the project's own measurement of two of the kit's r
 
 ## 4. Results
 
-All figures below come from one sign-off run, `signoff run signoff/dig_ramp.toml` on commit abc03a6, on the schematic netlists with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and no figure comes from the model, which is not built yet.
+The figures below come from one CI run on commit e2cc4da (.ci/run in a fresh clone): `signoff run` of signoff/dig_ramp.toml, signoff/comparator.toml, signoff/bias.toml and signoff/ramp_source.toml. In every bench the comparator, the bias and the ramp source are simulated from their extractions (capacitance only), and the other blocks from their schematics with estimated wire loads. No figure comes from the model, which is not built yet. The whole run took 21 minutes on 8 cores.
 
 ### 4.1 Specification rows
 
-The table gives each row of the specification with its figure at each corner of section 4.5 at which the row applies.
+The table gives each row of the specification with its figure at each corner of section 4.5 at which the row applies. The three rows on a drawn block alone come from that block's own configuration.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
 | conversion_typical, middle code against the line (LSB) | 1 | 0.5 | | | | met |
-| conversion_corners (LSB) | 2 | 0.5 | 0.5 | 1.0 | 0.0 | met |
-| power_typical (mW) | 1.2 | 0.145 | | | | met |
-| comparator_delay_spread (ns) | 30 | 0.44 | 7.85 | 0.66 | 1.16 | met |
-| comparator_offset_sigma, 50 samples (mV) | 3 | 1.81 | | | | met |
-| ramp_linearity (mV) | 1.25 | 0.021 | 0.045 | 0.029 | 0.026 | met |
-| bias_startup (us) | 20 | 0.14 | 0.58 | 0.41 | 0.15 | met |
+| conversion_corners (LSB) | 2 | 0.5 | 0.0 | 0.5 | 0.5 | met |
+| power_typical (mW) | 1.2 | 0.161 | | | | met |
+| comparator_delay_spread (ns) | 30 | 1.75 | 2.77 | 1.14 | 0.97 | met |
+| comparator_delay_spread, signoff/comparator.toml (ns) | 30 | 1.79 | 2.77 | 1.14 | 0.98 | met |
+| comparator_offset_sigma, 50 samples (mV) | 3 | 1.49 | | | | met |
+| ramp_linearity (mV) | 1.25 | 0.019 | 0.022 | 0.024 | 0.023 | met |
+| ramp_linearity, signoff/ramp_source.toml (mV) | 1.25 | 0.020 | 0.022 | 0.027 | 0.026 | met |
+| bias_startup (us) | 20 | 0 | 0 | 0.053 | 0 | met |
+| bias_startup, signoff/bias.toml (us) | 20 | 0 | 0 | 0.053 | 0 | met |
 | logic_reset, unknown outputs | 0 | 0 | | | | met |
-| comparator_noise, .noise estimate (mV rms, stretch) | 0.5 | 0.025 | 0.028 | 0.022 | 0.022 | met |
+| comparator_noise, .noise estimate (mV rms, stretch) | 0.5 | 0.021 | 0.024 | 0.017 | 0.018 | met |
 | model_inl, model_dnl, model_agreement, model_sndr | | | | | | not measured |
 | logic_bench and the six flow rows | | | | | | not measured |
 
-The noise figure is an estimate from .noise at the trip point, because ngspice has no periodic noise analysis and its devices are silent in transient.
+A bias_startup of 0 means that the current never left the 2 % band after the supply reached its corner value. The noise figure is an estimate from .noise at the trip point, because ngspice has no periodic noise analysis and its devices are silent in transient. The three drawn blocks pass DRC on the kit's KLayout deck and match their schematics in LVS.
 
 ### 4.2 Conversions and trim
 
-The conversion bench converts 0.85, 0.35 and 0.6 V on ain0 to ain2 through 100 kOhm after a trim search on the ramp alone. Each input moves across the range three clocks after its hold edge. The table gives the codes and the trim.
+The conversion bench converts 0.85, 0.35 and 0.6 V on ain0 to ain2 through 100 kOhm after a trim search on the ramp alone. Each input moves across the range three clocks after its hold edge. The table gives the codes, the trim and the ramp's figures from the ramp bench. The rest level is the ramp's voltage in reset less vramp0, and the step is the ramp's jump at its release. Both are untrimmed offsets.
 
-| corner | trim code | slope (mV/us) | untrimmed slope / 20 mV/us | code at 0.85 V | code at 0.35 V | code at 0.6 V |
-|---|---|---|---|---|---|---|
-| tt | 11 | 20.53 | 1.009 | 236 | 39 | 138 |
-| ss_hot | 14 | 20.02 | 0.892 | 241 | 40 | 141 |
-| ss_cold | 21 | 20.10 | 0.740 | 240 | 40 | 141 |
-| ff_cold | 7 | 20.42 | 1.161 | 238 | 40 | 139 |
+| corner | trim code | slope (mV/us) | untrimmed slope / 20 mV/us | code at 0.85 V | code at 0.35 V | code at 0.6 V | rest level (mV) | release step (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 12 | 20.31 | 0.965 | 238 | 41 | 140 | 1.85 | -1.14 |
+| ss_hot | 15 | 20.31 | 0.878 | 238 | 40 | 139 | 2.84 | -0.83 |
+| ss_cold | 23 | 20.00 | 0.700 | 242 | 41 | 141 | 1.78 | -0.83 |
+| ff_cold | 9 | 20.15 | 1.063 | 241 | 42 | 141 | 1.16 | -1.57 |
+
+Under mismatch at ss_cold (10 seeded samples, trim_range_mismatch) every sample found a trim code, with untrimmed ratios of 0.653 to 0.741.
 
 ### 4.3 Rows of the project's own
 
@@ -144,12 +149,34 @@ The project adds the rows below, which cover the design review's cases.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| level_shifter_delay at vdd 3.6 V (ns) | 20 | 1.10 | 1.87 | 1.38 | 0.72 |
-| bias_current, live operating point (uA) | 3.1 to 7.5 | 5.01 | 5.13 | 3.67 | 4.80 |
+| hold_path_bow (mV) | 1.0 | 0.550 | 0.452 | 0.448 | 0.633 |
+| hold_path_three_point (LSB) | 0.5 | 0.021 | 0.025 | 0.009 | 0.022 |
+| comparator_tail_margin at 1.6 V (mV) | 50 or more | 382 | 119 | 168 | 665 |
+| comparator_offset_sigma_corners, 30 samples (mV) | 3 | | | 1.60 | 1.63 |
+| trim_range_mismatch, untrimmed ratio over 10 samples | 0.64 to 1.70 | | | 0.653 to 0.741 | |
+| level_shifter_delay at vdd 3.6 V (ns) | 20 | 1.11 | 1.89 | 1.40 | 0.73 |
+| level_shifter_power_up, enables on | 0 | 0 | 0 | 0 | 0 |
+| bias_current, live operating point (uA) | 3.1 to 7.5 | 4.98 | 5.19 | 3.65 | 4.64 |
+| bias_supply_coefficient (%/V) | -1 to 1 | 0.32 | 0.26 | 0.32 | 0.31 |
 | hold_droop, 1.45 V held for 64 us (mV) | 0.25 | 0.000 | 0.017 | 0.000 | 0.001 |
-| hold_settle, 1.2 V step from 100 kOhm (mV) | 0.25 | 0.036 | 0.051 | 0.035 | 0.059 |
+| hold_settle, 1.2 V step from 100 kOhm (mV) | 0.25 | 0.035 | 0.051 | 0.034 | 0.059 |
+| lu_b_violations, drawn blocks | 0 | 0 | | | |
+| metal_spacing_violations, drawn blocks | 0 | 0 | | | |
 
 A droop of 0.000 mV is below the bench's 1 uV resolution. The track-and-hold's pedestal bows by 0.24 to 0.26 mV against the input after its best-fit line (hand runs of the track-and-hold at five inputs from 0.3 to 1.5 V, at each corner), which fills the share that the INL budget gives it.
+
+The comparator's delay at 20 mV/us, from the crossing at its pins to level_down's output, is given below for the row's common modes and for the ends of the code range.
+
+| corner | 0.25 V | 0.3 V | 0.9 V | 1.5 V | 1.6 V |
+|---|---|---|---|---|---|
+| tt | 39.1 | 39.2 | 40.0 | 41.0 | 41.2 |
+| ss_hot | 36.3 | 36.5 | 37.6 | 39.2 | 39.9 |
+| ss_cold | 62.4 | 62.5 | 62.8 | 63.6 | 63.9 |
+| ff_cold | 47.3 | 47.4 | 47.8 | 48.3 | 48.4 |
+
+The held node at the trip less the input (pedestal and hold shift, printed by hold_shift as shift_mv) is 3.7 mV at 0.25 V and 5.4 mV at 1.6 V at tt, and it stays within 2.9 to 5.6 mV at every corner. The planted fault that leaves the comparator live through tracking raises hold_path_bow above its limit, and the sign-off's fault check caught it.
+
+The startup bench's operating point still converges only through ngspice's transient fallback at tt and ss_hot, because of the unpowered copies' ramp capacitors. Its live current lies 0.02 % below a converged operating point of the live copy alone (hand run at tt), and signoff/pending keeps the item open.
 
 ### 4.4 Crossings
 
