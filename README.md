@@ -30,7 +30,7 @@ The IP has the pins below. Digital pins are on the 1.2 V rail.
 | sel[1:0] | in | | channel, sampled at start |
 | trim[4:0] | in | | ramp current trim, set per part and temperature (section 3.3) |
 | code[8:0] | out | | result, valid while ready is high |
-| ready | out | | rises at the comparator trip, at count 511, or after the hold clock on underflow |
+| ready | out | | rises at the comparator trip, at count 511, or at the end of the hold phase on underflow |
 | overflow | out | | no trip by count 511; code reads 511 |
 | underflow | out | | the input lies below the ramp start; code reads 0 |
 
