@@ -9,10 +9,14 @@ Bias start-up from supply ramps of 1 us and 100 us
 .csparam slow_ramp = {slow_ramp}
 
 * ---------------------------------------------------------------- supplies
-vfast       fast_supply 0 pwl(0 0 {fast_ramp} {vdd})
+* The ramped supplies read vdd in the operating point and the supply sweep,
+* where every copy runs, and 0 V at the start of the transient, which starts
+* from rest (uic). Unpowered copies in the operating point left it to
+* ngspice's transient fallback, and their leakage moved the swept current.
+vfast       fast_supply 0 dc {vdd} pwl(0 0 {fast_ramp} {vdd})
 rfast       fast_supply vdd_fast 10
 cfast       vdd_fast 0 100p
-vslow       slow_supply 0 pwl(0 0 {slow_ramp} {vdd})
+vslow       slow_supply 0 dc {vdd} pwl(0 0 {slow_ramp} {vdd})
 rslow       slow_supply vdd_slow 10
 cslow       vdd_slow 0 100p
 vlive       live_supply 0 {vdd}
@@ -26,9 +30,7 @@ xbias_live  vdd_live 0 vbp_live vbpc_live bias
 
 * Only the live copy is steered to the running state, so its operating point
 * is the reference that both ramps must reach. Every node of its loop and of
-* its comparator gets a value, and so do the floating ramp nodes of the two
-* unpowered copies, because without them the operating point at ss_hot came
-* from ngspice's transient fallback and read 0.05 % low.
+* its comparator gets a value.
 .nodeset v(vbp_live)={vdd - 1.25}        v(vbpc_live)={vdd - 2.0}
 .nodeset v(xbias_live.vbn)=0.62          v(xbias_live.vbnc)=1.45
 .nodeset v(xbias_live.nd)=0.62           v(xbias_live.ns)=0.07
@@ -38,7 +40,6 @@ xbias_live  vdd_live 0 vbp_live vbpc_live bias
 .nodeset v(xcomparator_live.mirror)=1.24 v(xcomparator_live.tail_sink)=0.97
 .nodeset v(xcomparator_live.stage1)=0    v(xcomparator_live.stage2)={vdd}
 .nodeset v(out_live)=0
-.nodeset v(ramp_fast)=0                  v(ramp_slow)=0
 
 * ---------------------------------------------------------------- loads on vbp and vbpc
 * Ramp sources at trim code 31. A group that is switched off leaves its
@@ -91,7 +92,7 @@ let supply_coefficient_pct_v = (swept[2] - swept[0]) / swept[1] / 0.6 * 100
 echo "supply_coefficient_pct_v = $&supply_coefficient_pct_v"
 
 * ---------------------------------------------------------------- both ramps
-tran 20n 140u 0 50n
+tran 20n 140u 0 50n uic
 let live = $live_value
 let fast = -i(vprobe_fast)
 let slow = -i(vprobe_slow)

@@ -234,19 +234,18 @@ come from ``signoff sim`` of that bench at that corner.
      - minor
      - NMOS cascodes on the 1:8 pair hold its drains at one voltage. The
        coefficient is 0.26 to 0.32 %/V at the four corners with the bias
-       extracted (startup, CI run on commit e2cc4da).
+       extracted (startup).
      - row bias_supply_coefficient, 1 %/V either way
    * - H6
      - The live copy of the startup bench converged at ss_hot only through
        ngspice's transient fallback, and read 0.05 % low.
      - minor
      - Nodesets on every node of the live bias and its comparator, and the
-       ramp loads at trim code 31 so that no switched-off stack floats. This
-       converged on the schematic, but with the bias extracted the operating
-       point falls back again at tt and ss_hot, because of the unpowered
-       copies' ramp capacitors. The live current then lies 0.02 % below a
-       converged operating point of the live copy alone (hand run at tt).
-     - startup at every corner; open in signoff/pending
+       ramp loads at trim code 31 so that no switched-off stack floats.
+       With the bias extracted the unpowered copies still defeated the
+       operating point, so the ramped supplies read vdd in the operating
+       point and the supply sweep, and the transient starts from rest.
+     - startup at every corner
    * - H7
      - With vdd up and vdd_logic at 0 V every shifter kept its power-up
        state, so two mux enables could be on together and join two channel

@@ -293,5 +293,9 @@ of its deck at tt showed that it converges by gmin stepping once the live
 copy stands alone, or once the ramp capacitors of the two unpowered copies
 lose either their cap_cmim units or their reset switch. Nodesets on the
 unpowered copies' nodes, a 1 GOhm path on their ramps, and more gmin or
-source steps did not help. The fallback's live current lies 0.02 % below
-that of the live copy alone. The item stays open.
+source steps did not help. The unpowered copies' leakage had also moved the
+swept current, so the supply coefficient at tt read 0.32 %/V against
+0.28 %/V for the bias alone. The ramped supplies now read vdd in the
+operating point and the supply sweep, and the transient starts from rest
+with uic, where the ramps begin at 0 V. Every corner converges by gmin
+stepping.

@@ -176,8 +176,6 @@ The comparator's delay at 20 mV/us, from the crossing at its pins to level_down'
 
 The held node at the trip less the input (pedestal and hold shift, printed by hold_shift as shift_mv) is 3.7 mV at 0.25 V and 5.4 mV at 1.6 V at tt, and it stays within 2.9 to 5.6 mV at every corner. The planted fault that leaves the comparator live through tracking raises hold_path_bow above its limit, and the sign-off's fault check caught it.
 
-The startup bench's operating point still converges only through ngspice's transient fallback at tt and ss_hot, because of the unpowered copies' ramp capacitors. Its live current lies 0.02 % below a converged operating point of the live copy alone (hand run at tt), and signoff/pending keeps the item open.
-
 ### 4.4 Crossings
 
 The converter's own benches were also run outside sign-off at crossings of the ranges that the locked corners keep apart, by `make crossings` (runs/crossings.sh of commit 38bb39f) on the circuits of commit f6dd0b4, with the comparator, the bias and the ramp source extracted. The table gives each crossing and its figures. Offset sigma is over 30 seeded samples, and the noise is an estimate from .noise. Every figure meets the limit of its row.
