@@ -196,7 +196,7 @@ come from ``signoff sim`` of that bench at that corner.
        2.92 mV with a three-point error of 0.54 LSB (hold_shift at tt, the
        low-overdrive tail in place). Clamped, it bows 0.45 to 0.63 mV with
        0.009 to 0.025 LSB at the four corners, with the comparator, bias and
-       ramp source extracted (CI run on commit e2cc4da), and 0.40 to 0.55 mV
+       ramp source extracted (CI run on commit eb16a8b), and 0.40 to 0.55 mV
        at the six crossings.
      - rows hold_path_bow and hold_path_three_point at every corner; planted
        fault comparator_live_in_track
@@ -215,7 +215,7 @@ come from ``signoff sim`` of that bench at that corner.
      - One long tail device (w=96u l=4u) biased near weak inversion from a
        local diode, which keeps 119 mV of vds above its saturation voltage
        at 1.6 V on 3.0 V at ss_hot. The spread there fell to 2.8 ns on the
-       extracted comparator (CI run on commit e2cc4da).
+       extracted comparator (CI run on commit eb16a8b).
      - row comparator_tail_margin (50 mV) at every corner; delays at 0.25 and
        1.6 V printed by comparator_delay
    * - H4
@@ -234,7 +234,7 @@ come from ``signoff sim`` of that bench at that corner.
      - minor
      - NMOS cascodes on the 1:8 pair hold its drains at one voltage. The
        coefficient is 0.26 to 0.32 %/V at the four corners with the bias
-       extracted (startup).
+       extracted (startup, CI run on commit eb16a8b).
      - row bias_supply_coefficient, 1 %/V either way
    * - H6
      - The live copy of the startup bench converged at ss_hot only through

@@ -105,7 +105,7 @@ Each drawn block also passes the project's own measurement of two of the kit's r
 
 ## 4. Results
 
-The figures below come from one CI run on commit e2cc4da (.ci/run in a fresh clone): `signoff run` of signoff/dig_ramp.toml, signoff/comparator.toml, signoff/bias.toml and signoff/ramp_source.toml. In every bench the comparator, the bias and the ramp source are simulated from their extractions (capacitance only), and the other blocks from their schematics with estimated wire loads. No figure comes from the model, which is not built yet. The whole run took 21 minutes on 8 cores.
+The figures below come from one CI run on commit eb16a8b (.ci/run in a fresh clone): `signoff run` of signoff/dig_ramp.toml, signoff/comparator.toml, signoff/bias.toml and signoff/ramp_source.toml. In every bench the comparator, the bias and the ramp source are simulated from their extractions (capacitance only), and the other blocks from their schematics with estimated wire loads. No figure comes from the model, which is not built yet. The whole run took 20 minutes on 8 cores.
 
 ### 4.1 Specification rows
 
@@ -121,8 +121,8 @@ The table gives each row of the specification with its figure at each corner of 
 | comparator_offset_sigma, 50 samples (mV) | 3 | 1.49 | | | | met |
 | ramp_linearity (mV) | 1.25 | 0.019 | 0.022 | 0.024 | 0.023 | met |
 | ramp_linearity, signoff/ramp_source.toml (mV) | 1.25 | 0.020 | 0.022 | 0.027 | 0.026 | met |
-| bias_startup (us) | 20 | 0 | 0 | 0.053 | 0 | met |
-| bias_startup, signoff/bias.toml (us) | 20 | 0 | 0 | 0.053 | 0 | met |
+| bias_startup (us) | 20 | 0 | 0 | 0.066 | 0 | met |
+| bias_startup, signoff/bias.toml (us) | 20 | 0 | 0 | 0.066 | 0 | met |
 | logic_reset, unknown outputs | 0 | 0 | | | | met |
 | comparator_noise, .noise estimate (mV rms, stretch) | 0.5 | 0.021 | 0.024 | 0.017 | 0.018 | met |
 | model_inl, model_dnl, model_agreement, model_sndr | | | | | | not measured |
@@ -157,7 +157,7 @@ The project adds the rows below, which cover the design review's cases.
 | level_shifter_delay at vdd 3.6 V (ns) | 20 | 1.11 | 1.89 | 1.40 | 0.73 |
 | level_shifter_power_up, enables on | 0 | 0 | 0 | 0 | 0 |
 | bias_current, live operating point (uA) | 3.1 to 7.5 | 4.98 | 5.19 | 3.65 | 4.64 |
-| bias_supply_coefficient (%/V) | -1 to 1 | 0.32 | 0.26 | 0.32 | 0.31 |
+| bias_supply_coefficient (%/V) | -1 to 1 | 0.28 | 0.26 | 0.32 | 0.31 |
 | hold_droop, 1.45 V held for 64 us (mV) | 0.25 | 0.000 | 0.017 | 0.000 | 0.001 |
 | hold_settle, 1.2 V step from 100 kOhm (mV) | 0.25 | 0.035 | 0.051 | 0.034 | 0.059 |
 | lu_b_violations, drawn blocks | 0 | 0 | | | |
