@@ -193,7 +193,7 @@ come from ``signoff sim`` of that bench at that corner.
        source and its first-stage output to vss) and released one clock
        after the hold edge. The logic samples underflow four clocks after the
        release. The cut with the comparator live through tracking bowed
-       2.92 mV with a three-point error of 0.54 LSB (hold_shift at tt, the
+       2.92 mV with a three-point error of 0.54 LSB (signoff sim of hold_shift at tt on the schematic, the
        low-overdrive tail in place). Clamped, it bows 0.45 to 0.63 mV with
        0.009 to 0.025 LSB at the four corners, with the comparator, bias and
        ramp source extracted (CI run on commit eb16a8b), and 0.40 to 0.55 mV

@@ -95,17 +95,19 @@ Two stacked l=2u tail devices left the upper one 15 mV into triode at 1.5 V
 common mode on 3.0 V at ss_hot, and the delay stepped by 7.2 ns between 1.2
 and 1.5 V. One w=96u l=4u device near weak inversion, biased from its own
 diode, keeps 114 mV above saturation at 1.6 V, and the spread at ss_hot fell
-from 7.85 to 1.84 ns (comparator_delay at ss_hot).
+from 7.85 to 1.84 ns (signoff sim of comparator_delay at ss_hot, on the
+schematic with its wire estimates).
 
 2.8 Hold path bow with the comparator live through tracking
 -----------------------------------------------------------
 
 With the pair live through tracking, inputs within about 0.35 V of vramp0
 started with the hold-side channel partly formed, and the trip level less the
-input bowed 2.92 mV with a three-point error of 0.54 LSB (hold_shift at tt).
+input bowed 2.92 mV with a three-point error of 0.54 LSB (signoff sim of
+hold_shift at tt, on the schematic).
 The common source and the first-stage output are now clamped to vss through
 tracking and released one clock after the hold edge, which gives 0.53 mV and
-0.022 LSB (hold_shift at tt).
+0.022 LSB (the same bench and corner).
 
 2.9 Glitch at the release
 -------------------------
@@ -202,7 +204,8 @@ not match the schematic's port pins. Every ramp_source port is now inout.
 The eight copies of the beta multiplier sat at the PMOS mirror's drain
 voltage, and DIBL moved the reference current by about 4 %/V. An NMOS cascode
 over the 1:8 pair, with its gate one VGS above vbn, holds their drains, and the
-coefficient is 0.27 %/V at ss_hot (startup at ss_hot).
+coefficient is 0.27 %/V at ss_hot (signoff sim of startup at ss_hot, on the
+schematic).
 
 4.9 Operating point of the start-up bench at ss_hot
 ---------------------------------------------------
@@ -237,7 +240,8 @@ rails are up, as a part powers up.
 The twelve slices of hold_shift took 8.5 CPU minutes with the default sparse
 solver and a 20 ns step. KLU and a 100 ns largest step, which still puts
 several points on each clock edge through the buffers' own edges, bring the
-whole bench, trim search included, to about 3.5 minutes at tt.
+whole bench, trim search included, to about 3.5 minutes at tt (signoff sim
+of hold_shift at tt).
 
 6. Layout
 =========
@@ -246,7 +250,8 @@ whole bench, trim search included, to about 3.5 minutes at tt.
 ---------------------------------------------------
 
 The first placement of the comparator gave 50.5 to 52 ns of delay at tt
-against 37 to 38.5 ns on the schematic. The output ran beside stage2 with
+against 37 to 38.5 ns on the schematic (signoff run of
+signoff/comparator.toml, and signoff sim on the schematic). The output ran beside stage2 with
 2.9 fF between them, which the output inverter's gain multiplies. The small
 devices were placed again so that stage1, stage2 and out run short and two
 tracks apart, and the coupling fell to 0.5 fF.
@@ -265,7 +270,8 @@ the operating point.
 
 Drawn common-centroid, M1 and M2 became two 1 um fingers each, and the
 reference read 4 to 5 % less current than with one 2 um device, because of
-the narrow-width effect. The schematic and the start-up bench's probe now
+the narrow-width effect (startup on signoff/bias.toml at the four corners,
+and on the schematic with only that split). The schematic and the start-up bench's probe now
 use the same two fingers, so schematic and layout agree.
 
 6.4 Substrate ties in the bias array
@@ -294,8 +300,9 @@ copy stands alone, or once the ramp capacitors of the two unpowered copies
 lose either their cap_cmim units or their reset switch. Nodesets on the
 unpowered copies' nodes, a 1 GOhm path on their ramps, and more gmin or
 source steps did not help. The unpowered copies' leakage had also moved the
-swept current, so the supply coefficient at tt read 0.32 %/V against
-0.28 %/V for the bias alone. The ramped supplies now read vdd in the
+swept current, so the supply coefficient at tt read 0.32 %/V (CI run on
+commit e2cc4da) against 0.28 %/V for the bias alone (CI run on commit
+eb16a8b). The ramped supplies now read vdd in the
 operating point and the supply sweep, and the transient starts from rest
 with uic, where the ramps begin at 0 V. Every corner converges by gmin
 stepping.

@@ -89,7 +89,7 @@ The held node floats on 2 pF through the conversion, and the comparator's hold-s
 
 ### 3.2 Layout
 
-The ramp source, the comparator and the bias are drawn in Magic, each by one Tcl script in layout/ that writes build/layout/CELL.mag and CELL.gds (`make layout`). Every row that uses a drawn block simulates its extraction (capacitance only). The table gives each drawn block, its matching and its area, as the sign-off's LVS measures it.
+The ramp source, the comparator and the bias are drawn in Magic, each by one Tcl script in layout/ that writes build/layout/CELL.mag and CELL.gds (`make layout`). Every row that uses a drawn block simulates its extraction (capacitance only). The table gives each drawn block, its matching and its area, as the sign-off's LVS measures it in the CI run on commit eb16a8b (section 4).
 
 | block | matching | area (um2) |
 |---|---|---|
