@@ -15,7 +15,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist rtl layout test convert signoff crossings clean
+.PHONY: all netlist rtl layout flow test convert signoff crossings model-parameters records clean
 
 all: netlist rtl layout
 
@@ -48,6 +48,10 @@ build/rtl/dig_ramp_ctrl.vvp: rtl/dig_ramp_ctrl.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
 
+# stock ORFS on ihp-sg13g2 in build/flow, then its slacks and power
+flow:
+	$(PYTHON) flow/run.py
+
 # ---------------------------------------------------------------- checks
 
 test:
@@ -63,5 +67,19 @@ signoff: all
 crossings: all
 	runs/crossings.sh
 
+# ---------------------------------------------------------------- model records
+
+MODEL_RUNS ?= build/signoff/dig_ramp/spec/model
+
+# the logic testbench's parameters, from the model bench at tt
+model-parameters: all
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/signoff/model_tt
+	cp build/signoff/model_tt/spec/model/tt/model_parameters.json tests/cases/model_tt.json
+
+# code density and a 16384-sample spectrum at each corner of a sign-off run
+records:
+	$(PYTHON) -m digramp.records $(wildcard $(MODEL_RUNS)/*/model_parameters.json)
+
 clean:
 	rm -rf build
+

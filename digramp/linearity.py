@@ -48,3 +48,24 @@ def transition_linearity(transitions):
     slope, offset = np.polyfit(index, levels, 1)
     inl_best = (levels - (offset + slope * index)) / slope
     return {"lsb": lsb, "dnl": dnl, "inl_endpoint": inl_endpoint, "inl_best": inl_best}
+
+
+
+def histogram_linearity(codes, first, last):
+    """DNL of codes first to last, and endpoint INL at their transitions, from a code histogram.
+
+    The input must be spread evenly over the range. Codes outside first to
+    last are dropped, because the end codes of a record take every input
+    beyond the range. INL has one value more than DNL, from the transition
+    into first to the one out of last, and is 0 at both ends.
+    """
+    codes = np.asarray(codes)
+    if last - first < 2:
+        raise ValueError("at least three codes are needed")
+    inside = codes[(codes >= first) & (codes <= last)]
+    counts = np.bincount(inside - first, minlength=last - first + 1)
+    if np.any(counts == 0):
+        missing = first + int(np.flatnonzero(counts == 0)[0])
+        raise ValueError(f"code {missing} was never hit")
+    dnl = counts / counts.mean() - 1
+    return {"counts": counts, "dnl": dnl, "inl_endpoint": np.concatenate([[0.0], np.cumsum(dnl)])}

@@ -145,16 +145,10 @@ def stage_logic(workdir):
         wrapper.replace("$ROOT/build/rtl/dig_ramp_ctrl.vvp", image.name))
 
 
-def main():
-    header, netlist = ngspice.header_and_netlist()
-    workdir = Path(os.environ.get("SIGNOFF_DIR", "build/conversion"))
+def run(workdir, header, netlist, trim_code, logic_high):
+    """Convert the three inputs on transistors; (input, code) pairs and the power in mW."""
+    workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    logic_high = float(os.environ["SIGNOFF_VDD_LOGIC"])
-
-    trim_code, slope = trim.search(workdir / "trim")
-    print(f"trim_code = {trim_code}")
-    print(f"slope_mv_us = {slope:.4f}")
-
     stop = start_time(len(INPUTS))
     stage_logic(workdir)
     figures = ngspice.run(deck(header, netlist, trim_code, stop), workdir, "conversion")
@@ -164,13 +158,26 @@ def main():
                                    logic_high)
     if len(codes) != len(INPUTS):
         raise waveform.WaveformError(f"{len(codes)} conversions finished, expected {len(INPUTS)}")
+    if "power_mw" not in figures:
+        raise ngspice.NgspiceError("the conversion deck printed no power")
+    points = [(tracked, code) for (_, code), (_, tracked, _, _) in zip(codes, INPUTS)]
+    return points, figures["power_mw"]
 
-    points = []
-    for (time, code), (channel, tracked, _, _) in zip(codes, INPUTS):
+
+def main():
+    header, netlist = ngspice.header_and_netlist()
+    workdir = Path(os.environ.get("SIGNOFF_DIR", "build/conversion"))
+    logic_high = float(os.environ["SIGNOFF_VDD_LOGIC"])
+
+    trim_code, slope = trim.search(workdir / "trim")
+    print(f"trim_code = {trim_code}")
+    print(f"slope_mv_us = {slope:.4f}")
+
+    points, power = run(workdir, header, netlist, trim_code, logic_high)
+    for (tracked, code), (channel, _, _, _) in zip(points, INPUTS):
         print(f"code_ain{channel} = {code}")
-        points.append((tracked, code))
     print(f"mid_error_lsb = {abs(linearity.mid_error(points)):.4f}")
-    print(f"power_mw = {figures['power_mw']:.4f}")
+    print(f"power_mw = {power:.4f}")
 
 
 if __name__ == "__main__":

@@ -38,7 +38,7 @@ def logic_step(at, rising):
 def deck(header, netlist, trim_code):
     kit = ngspice.kit_root()
     slices = "\n".join(
-        f"x{slice_name(vin)} vdd vdd_logic vramp0_src track_drive reset_drive release_drive "
+        f"x{slice_name(vin)} vdd vdd_logic vramp0_src spare_src track_drive reset_drive release_drive "
         f"trim_h0 trim_h1 trim_h2 trim_h3 trim_h4 "
         f"trip_{slice_name(vin)} ramp_{slice_name(vin)} hold_{slice_name(vin)} hold_slice vin={vin}"
         for vin in INPUTS)
@@ -52,16 +52,20 @@ def deck(header, netlist, trim_code):
 
 * ---------------------------------------------------------------- one input
 * A slice is the converter's analog path for one channel, with its own bias,
-* so that the slices do not load one another.
-.subckt hold_slice vdd vdd_logic vramp0_src track_drive reset_drive release_drive
+* so that the slices do not load one another. The mux turns off with the
+* release, as in the converter, and its step reaches the held node through
+* the open hold switch.
+.subckt hold_slice vdd vdd_logic vramp0_src spare_src track_drive reset_drive release_drive
 + trim_h0 trim_h1 trim_h2 trim_h3 trim_h4 trip vramp vhold vin=0.6
 vin       src 0 {{vin}}
-rin       src vin {SOURCE_OHMS:g}
+rin       src ain0 {SOURCE_OHMS:g}
+rspare    spare_src spare {SOURCE_OHMS:g}
 rref      vramp0_src vramp0 1k
 xbias     vdd 0 vbp vbpc bias
 xsource   vdd vbp vbpc trim_h0 trim_h1 trim_h2 trim_h3 trim_h4 vramp ramp_source
 xcap      vramp vramp0 reset_h 0 ramp_cap
-xhold     vdd 0 vin vhold track_h track_hb track_hold
+xmux      vdd 0 ain0 spare spare spare vmux enable_h 0 0 0 enable_hb vdd vdd vdd mux4
+xhold     vdd 0 vmux vhold track_h track_hb track_hold
 xcomp     vdd 0 vramp vhold vbp vbpc clamp_h out comparator
 xdown     vdd_logic 0 out trip level_down
 xload     trip_buffered trip vdd_logic 0 sg13g2_buf_1
@@ -69,10 +73,13 @@ xload     trip_buffered trip vdd_logic 0 sg13g2_buf_1
 xbuf_track   track   track_drive   vdd_logic 0 sg13g2_buf_2
 xbuf_reset   reset   reset_drive   vdd_logic 0 sg13g2_buf_2
 xbuf_release release release_drive vdd_logic 0 sg13g2_buf_2
+xinv_enable  enable  release_drive vdd_logic 0 sg13g2_inv_2
 xshift_track   vdd vdd_logic 0 track   track_h   track_hb level_shifter
 xshift_reset   vdd vdd_logic 0 reset   reset_h   reset_hb level_shifter
 xshift_release vdd vdd_logic 0 release release_h clamp_h  level_shifter
+xshift_enable  vdd vdd_logic 0 enable  enable_h  enable_hb level_shifter
 
+cwire_vmux  vmux   0 8f
 cwire_vhold vhold  0 6f
 cwire_vramp vramp  0 10f
 cwire_out   out    0 4f
@@ -84,6 +91,7 @@ cwire_vbpc  vbpc   0 15f
 vdd       vdd       0 {{vdd}}
 vlogic    vdd_logic 0 {{vdd_logic}}
 vref0     vramp0_src 0 0.25
+vspare    spare_src 0 0.9
 vtrack    track_drive   0 {logic_step(TRACK_END, rising=False)}
 vreset    reset_drive   0 {logic_step(RAMP_START, rising=False)}
 vrelease  release_drive 0 {logic_step(RELEASE, rising=True)}
@@ -144,6 +152,15 @@ def bow(inputs, levels):
     return linearity.worst(error - line)
 
 
+def run(workdir, header, netlist, trim_code, logic_high):
+    """Trip levels of every input at one trim code, and the inputs that underflow."""
+    path = Path(workdir) / "hold_shift.txt"
+    path.unlink(missing_ok=True)
+    ngspice.run(deck(header, netlist, trim_code), workdir, "hold_shift")
+    table = waveform.read_wrdata(path, until=STOP)
+    return trip_levels(table, INPUTS, logic_high)
+
+
 def main():
     header, netlist = ngspice.header_and_netlist()
     workdir = Path(os.environ.get("SIGNOFF_DIR", "build/hold_shift")).resolve()
@@ -153,11 +170,7 @@ def main():
     print(f"trim_code = {trim_code}")
     print(f"slope_mv_us = {slope:.4f}")
 
-    path = workdir / "hold_shift.txt"
-    path.unlink(missing_ok=True)
-    ngspice.run(deck(header, netlist, trim_code), workdir, "hold_shift")
-    table = waveform.read_wrdata(path, until=STOP)
-    results, underflows = trip_levels(table, INPUTS, logic_high)
+    results, underflows = run(workdir, header, netlist, trim_code, logic_high)
     print(f"underflows = {len(underflows)}")
 
     for result in results:

@@ -53,6 +53,24 @@ def conversions():
     return names, np.column_stack([time, ready] + list(bits))
 
 
+# ---------------------------------------------------------------- bowed ramp
+# Released at 1.01 us from 0.2490 V, 20.3 mV/us, with a curvature of
+# -2 uV/us^2, so the ramp bows by 2.3 mV at 1.6 V; sampled every 50 ns
+
+RAMP_RELEASE   = 1.01e-6
+RAMP_START     = 0.2490
+RAMP_RATE      = 20.3e3
+RAMP_CURVATURE = -2e6
+
+
+def bowed_ramp():
+    time = np.arange(0, 76e-6, 50e-9)
+    since = np.clip(time - RAMP_RELEASE, 0, None)
+    vramp = np.where(time < RAMP_RELEASE, 0.2501,
+                     RAMP_START + RAMP_RATE * since + RAMP_CURVATURE * since ** 2)
+    return ["time", "v(vramp)"], np.column_stack([time, vramp])
+
+
 def write(name, columns, data, cut=None):
     lines = [" ".join(f"{column:>14}" for column in columns)]
     lines += [" ".join(f"{value:14.7e}" for value in row) for row in data]
@@ -68,3 +86,6 @@ if __name__ == "__main__":
     write("ramp_delay_truncated.txt", names, data, cut=60 * 200 + 20)
     names, data = conversions()
     write("conversions.txt", names, data)
+    names, data = bowed_ramp()
+    write("bowed_ramp.txt", names, data)
+    write("bowed_ramp_truncated.txt", names, data, cut=30 * 600)

@@ -2,18 +2,33 @@
 # ---------------------------------------------------------------- run.py
 # Icarus runner for the control-logic testbench
 # ----------------------------------------------------------------
+import argparse
+import os
 import pathlib
 import re
 import shutil
 import subprocess
 import sys
 
-ROOT = pathlib.Path(__file__).resolve().parents[2]
-SOURCES = [ROOT / "rtl" / "dig_ramp_ctrl.sv", ROOT / "tests" / "rtl" / "tb_dig_ramp_ctrl.sv"]
-IMAGE = ROOT / "build" / "rtl" / "tb_dig_ramp_ctrl.vvp"
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+if str(HERE) not in sys.path:
+    sys.path.insert(0, str(HERE))
 
-CLOSING = re.compile(r"^(\d+) passed, (\d+) failed$", re.M)
+import cases  # noqa: E402
+
+SOURCES    = [ROOT / "rtl" / "dig_ramp_ctrl.sv", HERE / "tb_dig_ramp_ctrl.sv"]
+PARAMETERS = ROOT / "tests" / "cases" / "model_tt.json"
+
+CLOSING  = re.compile(r"^(\d+) passed, (\d+) failed$", re.M)
 UNKNOWNS = re.compile(r"^reset unknowns: (\d+)$", re.M)
+
+
+def folder():
+    """$SIGNOFF_DIR under sign-off, else build/rtl."""
+    path = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "rtl")
+    path.mkdir(parents=True, exist_ok=True)
+    return path
 
 
 def tools():
@@ -22,16 +37,24 @@ def tools():
         raise RuntimeError(f"{' and '.join(missing)} not found on PATH")
 
 
-def build():
+def generate(parameters, workdir):
+    path = pathlib.Path(workdir) / "logic_cases.txt"
+    cases.generate(parameters, path)
+    return path
+
+
+def build(workdir, sources=SOURCES):
     tools()
-    IMAGE.parent.mkdir(parents=True, exist_ok=True)
-    command = ["iverilog", "-g2012", "-Wall", "-o", str(IMAGE), *map(str, SOURCES)]
+    image = pathlib.Path(workdir) / "tb_dig_ramp_ctrl.vvp"
+    image.unlink(missing_ok=True)
+    command = ["iverilog", "-g2012", "-Wall", "-o", str(image), *map(str, sources)]
     subprocess.run(command, check=True)
-    return IMAGE
+    return image
 
 
-def simulate(image):
-    done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
+def simulate(image, case_list):
+    done = subprocess.run(["vvp", "-n", str(image), f"+cases={case_list}"],
+                          capture_output=True, text=True)
     return done.returncode, done.stdout + done.stderr
 
 
@@ -43,19 +66,28 @@ def figures(log):
     return failures, int(unknowns[-1]) if unknowns else None
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="run the control-logic testbench")
+    parser.add_argument("parameters", nargs="?", type=pathlib.Path, default=PARAMETERS,
+                        help="model parameter file (default tests/cases/model_tt.json)")
+    arguments = parser.parse_args(argv)
+
+    workdir = folder()
     try:
-        image = build()
-    except (RuntimeError, subprocess.CalledProcessError) as error:
+        case_list = generate(arguments.parameters, workdir)
+        image = build(workdir)
+    except (RuntimeError, cases.CaseError, subprocess.CalledProcessError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    code, log = simulate(image)
+
+    code, log = simulate(image, case_list)
+    (workdir / "tb_dig_ramp_ctrl.log").write_text(log)
     print(log, end="")
     failures, unknowns = figures(log)
     if failures is None or unknowns is None:
-        print("error: the testbench stopped before its closing line", file=sys.stderr)
+        print("error: the testbench stopped before its closing lines", file=sys.stderr)
         return 1
-    print(f"sequence_failures = {failures}")
+    print(f"failures = {failures}")
     print(f"reset_unknowns = {unknowns}")
     return 1 if code or failures or unknowns else 0
 

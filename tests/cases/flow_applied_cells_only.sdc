@@ -1,0 +1,8 @@
+###############################################################################
+# Created by write_sdc
+###############################################################################
+current_design dig_ramp_ctrl
+create_clock -name clk -period 125.0000 [get_ports {clk}]
+set_timing_derate -cell_delay -early 0.9500
+set_timing_derate -cell_delay -late 1.0500
+set_timing_derate -net_delay -late 1.0500
