@@ -306,3 +306,44 @@ eb16a8b). The ramped supplies now read vdd in the
 operating point and the supply sweep, and the transient starts from rest
 with uic, where the ramps begin at 0 V. Every corner converges by gmin
 stepping.
+
+7. Model
+========
+
+7.1 Ramp slope without the converter's wire load
+------------------------------------------------
+
+The first model bench fitted the ramp's slope from a ramp loaded by the
+comparator alone. At tt its trip times ran ahead of the hold-path run's own
+trips by up to 42 ns (0.34 clock) at 1.6 V (signoff sim of the model bench at
+tt, on the work that became commit 7996b9c), because the converter's 10 fF
+wire estimate on vramp lowers the slope by 0.05 %. The model's ramp run now
+carries that wire capacitor, read from the converter's netlist, and the trips
+agree within 0.08 clock at tt.
+
+7.2 Hold-path run without the mux
+---------------------------------
+
+With the ramp mended, the model still read 40 and 139 at 0.35 and 0.6 V at tt
+where the transistors read 41 and 140. A run of the conversion deck with the
+held node probed showed it 0.72 to 0.84 mV higher at the trip than in the
+hold-path run. The mux turns off with the comparator's release, and its step
+on vmux reaches the held node through the open hold switch's capacitance.
+The hold-path slices now pass each input through the mux, switched as in the
+converter, and the held node matches the conversion run within 0.07 mV. The
+hold path's bow at tt rose from 0.55 to 0.73 mV with the mux's share
+(signoff sim of the hold-path bench at tt on commit 7996b9c).
+
+7.3 Planted ramp-source faults that moved no model figure
+---------------------------------------------------------
+
+The first planted fault for the model tied the ramp source's cascode gates to
+vbp in place of vbpc. It raised ramp.linearity_mv from 0.019 to 0.069 mV at
+tt and moved the ramp's deviation from its end-point line by 0.07 to 0.10 mV
+at tt, ss_cold and ff_cold, far below 1 LSB (signoff sim of the ramp bench on
+patched copies of the work that became commit 7996b9c). Cascode gates on the
+output and the two bias lines crossed moved it by 0.5 mV at most. The long
+main devices hold the output resistance without their cascodes, so no wiring
+slip in the ramp source reaches the INL limit. The planted fault that moves a
+model figure is now the trim pins joined in reverse order, which only the
+agreement between the model and the transistors can catch.

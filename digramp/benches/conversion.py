@@ -18,6 +18,8 @@ FIRST_START  = 96
 SOURCE_OHMS  = 100e3
 TRACK_CLOCKS = 32
 
+POWER_FIGURES = ("power_analog_mw", "power_logic_mw", "power_mw")
+
 # channel, input while tracking, input after the hold edge, clocks to the next start
 INPUTS = [(0, 0.85, 0.30, 340),
           (1, 0.35, 1.50, 140),
@@ -124,7 +126,11 @@ tran 10n {stop:.6g} uic
 wrdata conversion.txt v(ready) {saved}
 meas tran ivdd avg i(vdd) from={RESET_END:.6g} to={stop:.6g}
 meas tran ilogic avg i(vlogic) from={RESET_END:.6g} to={stop:.6g}
-let power_mw = -(ivdd * supply + ilogic * logic_supply) * 1e3
+let power_analog_mw = -ivdd * supply * 1e3
+let power_logic_mw = -ilogic * logic_supply * 1e3
+let power_mw = power_analog_mw + power_logic_mw
+echo "power_analog_mw = $&power_analog_mw"
+echo "power_logic_mw = $&power_logic_mw"
 echo "power_mw = $&power_mw"
 .endc
 .end
@@ -158,10 +164,11 @@ def run(workdir, header, netlist, trim_code, logic_high):
                                    logic_high)
     if len(codes) != len(INPUTS):
         raise waveform.WaveformError(f"{len(codes)} conversions finished, expected {len(INPUTS)}")
-    if "power_mw" not in figures:
-        raise ngspice.NgspiceError("the conversion deck printed no power")
+    missing = [name for name in POWER_FIGURES if name not in figures]
+    if missing:
+        raise ngspice.NgspiceError(f"the conversion deck printed no {', '.join(missing)}")
     points = [(tracked, code) for (_, code), (_, tracked, _, _) in zip(codes, INPUTS)]
-    return points, figures["power_mw"]
+    return points, {name: figures[name] for name in POWER_FIGURES}
 
 
 def main():
@@ -177,7 +184,8 @@ def main():
     for (tracked, code), (channel, _, _, _) in zip(points, INPUTS):
         print(f"code_ain{channel} = {code}")
     print(f"mid_error_lsb = {abs(linearity.mid_error(points)):.4f}")
-    print(f"power_mw = {power:.4f}")
+    for name, value in power.items():
+        print(f"{name} = {value:.4f}")
 
 
 if __name__ == "__main__":

@@ -35,15 +35,15 @@ def logic_step(at, rising):
     return f"pwl(0 {before} {at:.6g} {before} {at + EDGE:.6g} {after})"
 
 
-def deck(header, netlist, trim_code):
+def deck(header, netlist, trim_code, inputs=INPUTS):
     kit = ngspice.kit_root()
     slices = "\n".join(
         f"x{slice_name(vin)} vdd vdd_logic vramp0_src spare_src track_drive reset_drive release_drive "
         f"trim_h0 trim_h1 trim_h2 trim_h3 trim_h4 "
         f"trip_{slice_name(vin)} ramp_{slice_name(vin)} hold_{slice_name(vin)} hold_slice vin={vin}"
-        for vin in INPUTS)
+        for vin in inputs)
     saved = " ".join(f"v(trip_{slice_name(vin)}) v(ramp_{slice_name(vin)}) v(hold_{slice_name(vin)})"
-                     for vin in INPUTS)
+                     for vin in inputs)
     return f"""Hold-path shift over the code range, one slice for each input
 .include {header}
 .include {netlist}
@@ -152,13 +152,39 @@ def bow(inputs, levels):
     return linearity.worst(error - line)
 
 
-def run(workdir, header, netlist, trim_code, logic_high):
-    """Trip levels of every input at one trim code, and the inputs that underflow."""
+def run(workdir, header, netlist, trim_code, logic_high, inputs=INPUTS):
+    """Trip levels of the inputs at one trim code, and the inputs that underflow."""
     path = Path(workdir) / "hold_shift.txt"
     path.unlink(missing_ok=True)
-    ngspice.run(deck(header, netlist, trim_code), workdir, "hold_shift")
+    ngspice.run(deck(header, netlist, trim_code, inputs), workdir, "hold_shift")
     table = waveform.read_wrdata(path, until=STOP)
-    return trip_levels(table, INPUTS, logic_high)
+    return trip_levels(table, inputs, logic_high)
+
+
+def merge(parts):
+    """Trip levels and underflows of runs over parts of the inputs, in the order of the inputs.
+
+    As in one run, the underflows must be the lowest inputs.
+    """
+    results = sorted((result for part, _ in parts for result in part), key=lambda result: result["vin"])
+    underflows = sorted(vin for _, part in parts for vin in part)
+    if results and underflows and underflows[-1] > results[0]["vin"]:
+        raise waveform.WaveformError(f"{underflows[-1]} V underflows above a converted input")
+    return results, underflows
+
+
+def figures(results):
+    """Each trip level and shift in mV, the bow and the three-point error, as printed lines."""
+    lines = []
+    for result in results:
+        name = slice_name(result["vin"])
+        lines.append(f"trip_mv_{name} = {(result['ramp'] - result['vin']) * 1e3:.4f}")
+        lines.append(f"shift_mv_{name} = {(result['held'] - result['vin']) * 1e3:.4f}")
+    deviation = bow([r["vin"] for r in results], [r["ramp"] for r in results])
+    positions = [(r["vin"], r["time"] / CLOCK_PERIOD) for r in results if r["vin"] in THREE_POINTS]
+    lines.append(f"bow_mv = {abs(deviation) * 1e3:.4f}")
+    lines.append(f"three_point_lsb = {abs(linearity.mid_error(positions)):.4f}")
+    return lines
 
 
 def main():
@@ -172,16 +198,7 @@ def main():
 
     results, underflows = run(workdir, header, netlist, trim_code, logic_high)
     print(f"underflows = {len(underflows)}")
-
-    for result in results:
-        name = slice_name(result["vin"])
-        print(f"trip_mv_{name} = {(result['ramp'] - result['vin']) * 1e3:.4f}")
-        print(f"shift_mv_{name} = {(result['held'] - result['vin']) * 1e3:.4f}")
-
-    deviation = bow([r["vin"] for r in results], [r["ramp"] for r in results])
-    positions = [(r["vin"], r["time"] / CLOCK_PERIOD) for r in results if r["vin"] in THREE_POINTS]
-    print(f"bow_mv = {abs(deviation) * 1e3:.4f}")
-    print(f"three_point_lsb = {abs(linearity.mid_error(positions)):.4f}")
+    print("\n".join(figures(results)))
 
 
 if __name__ == "__main__":

@@ -26,8 +26,10 @@ SEED             = 1
 FIT_START        = trim.WINDOW[0]
 FIT_TOP          = 1.6
 
-# sub-runs at once; each ngspice run takes one thread
-WORKERS          = 2
+# sub-runs at once; each ngspice run takes one thread, and the hold-path run
+# is split in two halves that each span the code range
+WORKERS          = 4
+HOLD_HALVES      = (hold_shift.INPUTS[0::2], hold_shift.INPUTS[1::2])
 
 DELAY_LEVELS = {"0p25": 0.25, "0p3": 0.3, "0p6": 0.6, "0p9": 0.9, "1p2": 1.2, "1p5": 1.5, "1p6": 1.6}
 
@@ -97,11 +99,11 @@ def noise_term(workdir, header, netlist):
     return figures["noise_mv"] * 1e-3
 
 
-def hold_terms(workdir, header, netlist, code, logic_high):
-    results, _ = hold_shift.run(workdir, header, netlist, code, logic_high)
+def hold_terms(parts):
+    results, underflows = hold_shift.merge(parts)
     if len(results) < 3:
         raise waveform.WaveformError(f"only {len(results)} inputs of the hold-path run converted")
-    return results
+    return results, underflows
 
 
 # ---------------------------------------------------------------- records
@@ -143,15 +145,16 @@ def main():
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         converted = pool.submit(conversion.run, workdir / "conversion", header, netlist, code, logic_high)
-        held = pool.submit(hold_terms, workdir / "hold", header, netlist, code, logic_high)
+        halves = [pool.submit(hold_shift.run, workdir / f"hold{number}", header, netlist, code, logic_high, inputs)
+                  for number, inputs in enumerate(HOLD_HALVES)]
         ramped = pool.submit(ramp_terms, workdir / "ramp", header, netlist, code)
         delayed = pool.submit(delay_terms, workdir / "delay", header, netlist)
         noisy = pool.submit(noise_term, workdir / "noise", header, netlist)
         start, slope, curvature, residual = ramped.result()
         delay_levels, delays = delayed.result()
         comparator_noise = noisy.result()
-        hold_results = held.result()
-        transistor_points, _ = converted.result()
+        hold_results, underflows = hold_terms([half.result() for half in halves])
+        transistor_points, transistor_power = converted.result()
 
     sampled_noise = model.kt_over_c(HOLD_CAPACITANCE, temperature)
     params = model.Parameters(
@@ -170,13 +173,15 @@ def main():
     print(f"slope_mv_us = {slope * 1e-3:.4f}")
     print(f"curvature_uv_us2 = {curvature * 1e-6:.4f}")
     print(f"ramp_fit_residual_mv = {residual * 1e3:.4f}")
-    print(f"shift_low_mv = {params.hold_shift[0] * 1e3:.4f}")
-    print(f"shift_high_mv = {params.hold_shift[-1] * 1e3:.4f}")
     print(f"delay_low_ns = {delays[0] * 1e9:.3f}")
     print(f"delay_high_ns = {delays[-1] * 1e9:.3f}")
     print(f"noise_comparator_mv = {comparator_noise * 1e3:.4f}")
     print(f"noise_sampled_mv = {sampled_noise * 1e3:.4f}")
     print(f"noise_mv = {params.noise * 1e3:.4f}")
+
+    # hold path, as the converter's own sequence gives it
+    print(f"underflows = {len(underflows)}")
+    print("\n".join(hold_shift.figures(hold_results)))
 
     # the hold-path run's own trips against the model's
     trips = model.trip_time(params, [r["vin"] for r in hold_results])
@@ -191,6 +196,8 @@ def main():
         print(f"code_transistor_{name} = {transistor_code}")
         print(f"code_model_{name} = {transistor_code + difference}")
     print(f"agreement_lsb = {abs(worst)}")
+    for name, value in transistor_power.items():
+        print(f"transistor_{name} = {value:.4f}")
 
     # static linearity over every code
     result = model.static_linearity(params)
