@@ -47,8 +47,8 @@ The table below lists the findings of the first review.
      - The pair's n-well is on vdd, so only the overlap capacitance couples.
        The model fits the hold shift from a joint run of track-and-hold,
        comparator and ramp.
-     - conversion bench (codes on transistors); model bench's hold-shift run
-       and model_agreement, not built yet
+     - conversion bench (codes on transistors); model bench's hold-path run
+       and model_agreement
    * - R3
      - With the ramp on the mirror's output side, the first-stage swing
        follows the common mode, which gives about 34 ns of delay spread.
@@ -77,7 +77,7 @@ The table below lists the findings of the first review.
      - minor
      - The bottom plate stays on vss. The top-plate switch is small with
        half-size dummies, and the pedestal is fitted at each corner.
-     - track_hold bench (pedestal_mv); model bench, not built yet
+     - track_hold bench (pedestal_mv); model bench
    * - R7
      - 70 dB of CMRR over 1.2 V is 0.38 mV, which shows as 19 ns of delay
        spread, and the INL split had no share for the delay.
@@ -85,7 +85,7 @@ The table below lists the findings of the first review.
      - The comparator is budgeted 15 ns of spread with 78 dB of CMRR. The INL
        split is 0.18, 0.12, 0.1 and 0.1 LSB for ramp, delay, pedestal and
        hold shift.
-     - comparator_delay_spread; model_inl, not built yet
+     - comparator_delay_spread; model_inl
    * - R8
      - 1 GOhm changes 0.4 uA by 0.34 % over 0.25 to 1.6 V, not 0.2 %.
      - minor
@@ -159,8 +159,9 @@ about 1 % of the travel (hand run of the comparator with the track-and-hold's
 capacitor). Only 0.43 mV of it builds up between 0.25 and 0.5 V, and about
 4 mV builds up in the last 0.35 V before the trip, as the hold-side channel
 forms. The near-trip part is much the same at every input and acts mostly as
-an offset. The model's fit of p(vin), which is not built yet, must absorb it,
-and model_agreement will show whether it does.
+an offset. The model's fit of p(vin) absorbs it, and model_agreement is 1 LSB
+or less at every corner (signoff sim of the model bench at each corner on
+commit f068988).
 
 5. Review of the first transistor cut
 =====================================

@@ -143,7 +143,7 @@ The comparator's release output was first named ``release``, which is a
 SystemVerilog keyword, and Icarus refused the module. It is ``cmp_live``.
 
 4. Bias and ramp
-===============
+================
 
 4.1 Ramp source of single-unit stacks
 -------------------------------------

@@ -18,7 +18,7 @@ FIRST_START  = 96
 SOURCE_OHMS  = 100e3
 TRACK_CLOCKS = 32
 
-POWER_FIGURES = ("power_analog_mw", "power_logic_mw", "power_mw")
+POWER_FIGURES = ("power_analog_mw", "power_logic_uw", "power_mw")
 
 # channel, input while tracking, input after the hold edge, clocks to the next start
 INPUTS = [(0, 0.85, 0.30, 340),
@@ -127,10 +127,10 @@ wrdata conversion.txt v(ready) {saved}
 meas tran ivdd avg i(vdd) from={RESET_END:.6g} to={stop:.6g}
 meas tran ilogic avg i(vlogic) from={RESET_END:.6g} to={stop:.6g}
 let power_analog_mw = -ivdd * supply * 1e3
-let power_logic_mw = -ilogic * logic_supply * 1e3
-let power_mw = power_analog_mw + power_logic_mw
+let power_logic_uw = -ilogic * logic_supply * 1e6
+let power_mw = power_analog_mw + power_logic_uw * 1e-3
 echo "power_analog_mw = $&power_analog_mw"
-echo "power_logic_mw = $&power_logic_mw"
+echo "power_logic_uw = $&power_logic_uw"
 echo "power_mw = $&power_mw"
 .endc
 .end
