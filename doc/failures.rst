@@ -142,6 +142,18 @@ saved. Comparisons in ``.control`` use ``gt`` because ``>`` redirects output.
 The comparator's release output was first named ``release``, which is a
 SystemVerilog keyword, and Icarus refused the module. It is ``cmp_live``.
 
+3.4 Failed checks read as a crash
+---------------------------------
+
+In the CI run on commit ef58702 the planted latency fault made the logic
+testbench fail 578 of its checks, but the sign-off did not count it as
+caught. The runner exited non-zero and passed on the testbench's $fatal, so
+the sign-off saw a run that gave no value rather than a failures figure. The
+testbench now ends with $finish after its closing lines, the runner keeps
+the log in its run folder and ends cleanly once the closing lines are there,
+and the failed checks reach the sign-off as the failures figure (580 under
+the fault in a signoff sim of the logic bench on a patched copy).
+
 4. Bias and ramp
 ================
 

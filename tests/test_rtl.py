@@ -74,7 +74,6 @@ def test_latency_fault_is_caught(tmp_path):
     subprocess.run(["patch", "-p1", "-s", "-i", str(FAULT)], cwd=tmp_path, check=True)
     code, log = bench(tmp_path, [tmp_path / "rtl" / "dig_ramp_ctrl.sv", HERE / "rtl" / "tb_dig_ramp_ctrl.sv"])
     failures, unknowns = load_runner().figures(log)
-    assert code != 0
     assert failures >= 100 and unknowns == 0
     assert "FAIL code_511: code" in log
 

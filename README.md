@@ -18,7 +18,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the opera
 
 ## 1. Results
 
-The comparator, the bias and the ramp source are simulated from their extracted layouts (capacitance only) in every bench, and the other blocks from their schematics with estimated wire loads. Block and conversion figures come from the CI run on commit eb16a8b (.ci/run in a fresh clone), and the circuits, benches and RTL have not changed since. The model rows and the hold path come from `signoff sim` of the model bench at each corner, and the flow rows from `signoff sim` of the flow bench, both on commit f068988.
+The comparator, the bias and the ramp source are simulated from their extracted layouts (capacitance only) in every bench, and the other blocks from their schematics with estimated wire loads. Block and conversion figures come from the CI run on commit eb16a8b (.ci/run in a fresh clone), and the circuits, benches and RTL have not changed since. The model rows and the hold path come from `signoff sim` of the model bench at each corner, and the flow rows from `signoff sim` of the flow bench, both on commit f068988. The CI run on commit ef58702 gave the same least and greatest figure for every row of sections 1.1 and 1.2.
 
 ### 1.1 Specification rows
 
@@ -77,10 +77,10 @@ Each planted fault is a patch in tests/faults/ that the sign-off applies to a co
 
 | fault | slip | row | figure |
 |---|---|---|---|
-| comparator_live_in_track | the comparator's clamp gates on vss, in the schematic and the layout | hold_path_bow_typical | 2.62 mV at tt, and model_inl 1.15 LSB (signoff sim of the model bench, copy of f068988) |
-| trim_bus_reversed | trim0 to trim4 joined to the ramp source's groups in reverse order in the converter's netlist | model_agreement_typical | 59 LSB at tt (signoff sim of the model bench, copy of the work that became f068988) |
+| comparator_live_in_track | the comparator's clamp gates on vss, in the schematic and the layout | hold_path_bow_typical | 2.62 mV at tt, and model_inl 1.15 LSB (signoff sim of the model bench, copy of f068988); caught in the CI run on ef58702 |
+| trim_bus_reversed | trim0 to trim4 joined to the ramp source's groups in reverse order in the converter's netlist | model_agreement_typical | 59 LSB at tt (signoff sim of the model bench, copy of the work that became f068988); caught in the CI run on ef58702 |
 | bias_layout_short | the vbnc bus in the bias layout drawn on into the vbpc bus | LVS of signoff/bias.toml | mismatch (CI run on eb16a8b) |
-| logic_latency_off_by_one | the code takes one clock less than the synchroniser's latency off the count | logic_bench | 578 failures (tests/rtl/run.py on a patched copy) |
+| logic_latency_off_by_one | the code takes one clock less than the synchroniser's latency off the count | logic_bench | 580 failures (signoff sim of the logic bench on a patched copy of ef58702 with the mended runner of Dig-Ramp design failures, section 3.4) |
 
 ## 2. Build and test
 
