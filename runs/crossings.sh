@@ -9,12 +9,13 @@ SIGNOFF=${SIGNOFF:-signoff}
 JOBS=${JOBS:-3}
 OUT=build/crossings
 CORNERS=${CORNERS:-"ff_hot_low sf_cold_high ss_cold_high fs_hot_low ss_cold_bcs ff_cold_wcs"}
-BENCHES=${BENCHES:-"conversion hold_shift comparator_noise comparator_offset"}
+BENCHES=${BENCHES:-"conversion model comparator_noise comparator_offset"}
 
 mkdir -p "$OUT"
 
 # ---------------------------------------------------------------- runs
-# One run folder and one ngspice thread per job. Only the offset bench draws
+# One run folder per job and one thread per ngspice run; the model bench runs
+# four ngspice processes at once. Only the offset bench draws
 # samples, 30 seeded ones as at the cold corners, since --samples reaches
 # every bench that it runs.
 

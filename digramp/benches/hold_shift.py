@@ -1,9 +1,7 @@
 # ---------------------------------------------------------------- hold_shift.py
-# Hold-path bow over the code range, floating vhold
+# Hold-path run over the code range, floating vhold
 # ----------------------------------------------------------------
 
-import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -185,25 +183,3 @@ def figures(results):
     lines.append(f"bow_mv = {abs(deviation) * 1e3:.4f}")
     lines.append(f"three_point_lsb = {abs(linearity.mid_error(positions)):.4f}")
     return lines
-
-
-def main():
-    header, netlist = ngspice.header_and_netlist()
-    workdir = Path(os.environ.get("SIGNOFF_DIR", "build/hold_shift")).resolve()
-    logic_high = float(os.environ["SIGNOFF_VDD_LOGIC"])
-
-    trim_code, slope = trim.search(workdir / "trim")
-    print(f"trim_code = {trim_code}")
-    print(f"slope_mv_us = {slope:.4f}")
-
-    results, underflows = run(workdir, header, netlist, trim_code, logic_high)
-    print(f"underflows = {len(underflows)}")
-    print("\n".join(figures(results)))
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.NgspiceError, waveform.WaveformError, trim.TrimError, ValueError, KeyError) as error:
-        print(f"hold_shift: {error}", file=sys.stderr)
-        sys.exit(1)

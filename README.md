@@ -104,7 +104,7 @@ The commands below build, test and measure.
     make flow              # the control logic through the stock ORFS flow, with its slacks and power
     make model-parameters  # model bench at tt, copied to tests/cases/model_tt.json for the logic testbench
     make records           # code density (2^26 inputs) and a 16384-sample spectrum from the model, at each corner
-    make crossings         # conversion, hold path, noise and offset benches at the crossings of the corner ranges
+    make crossings         # conversion, model, noise and offset benches at the crossings of the corner ranges
 
 `make records` reads the model parameters that the model bench leaves in its run folder at each corner, by default those of `make signoff` (MODEL_RUNS names another folder).
 
