@@ -7,15 +7,6 @@ import math
 import numpy as np
 
 
-def coherent_cycles(samples, wanted):
-    """Odd cycle count nearest wanted that shares no factor with samples."""
-    for offset in range(samples):
-        for cycles in (wanted - offset, wanted + offset):
-            if 0 < cycles < samples // 2 and cycles % 2 and math.gcd(cycles, samples) == 1:
-                return cycles
-    raise ValueError(f"no coherent cycle count for {samples} samples")
-
-
 def power_spectrum(codes):
     """One-sided power in each bin from DC to half the sample rate."""
     codes = np.asarray(codes, dtype=float)

@@ -77,14 +77,15 @@ def sine_spectrum(runs, out, corner="tt"):
     save(fig, "datasheet_spectrum.png", out)
 
 
-def delay(runs, out):
-    fig, axes = figure("Comparator delay at 20 mV/us, extracted comparator", "common mode (V)", "delay (ns)")
+def parameter_curve(runs, out, name, title, xlabel, ylabel, points, values, scale):
+    """One fitted term of the model against its points, a curve for each corner."""
+    fig, axes = figure(title, xlabel, ylabel)
     for corner, folder in runs.items():
         params = model.load(folder / "model_parameters.json")
-        axes.plot(params.delay_levels, np.array(params.delay) * 1e9, marker="o", markersize=3,
-                  color=COLOURS.get(corner), label=corner)
+        axes.plot(getattr(params, points), np.array(getattr(params, values)) * scale, marker="o",
+                  markersize=3, color=COLOURS.get(corner), label=corner)
     axes.legend(fontsize=8, ncol=4)
-    save(fig, "datasheet_delay.png", out)
+    save(fig, name, out)
 
 
 def ramp_deviation(runs, out):
@@ -103,16 +104,6 @@ def ramp_deviation(runs, out):
     save(fig, "datasheet_ramp.png", out)
 
 
-def hold_path(runs, out):
-    fig, axes = figure("Held node at the trip less the input, vhold floating", "input (V)", "shift (mV)")
-    for corner, folder in runs.items():
-        params = model.load(folder / "model_parameters.json")
-        axes.plot(params.hold_inputs, np.array(params.hold_shift) * 1e3, marker="o", markersize=3,
-                  color=COLOURS.get(corner), label=corner)
-    axes.legend(fontsize=8, ncol=4)
-    save(fig, "datasheet_hold_path.png", out)
-
-
 def main():
     parser = argparse.ArgumentParser(description="Datasheet curves from model bench runs")
     parser.add_argument("runs", type=Path, nargs="+", help="model bench run folders, named after their corners")
@@ -125,9 +116,13 @@ def main():
         return 1
     linearity(runs, arguments.out)
     sine_spectrum(runs, arguments.out)
-    delay(runs, arguments.out)
+    parameter_curve(runs, arguments.out, "datasheet_delay.png",
+                    "Comparator delay at 20 mV/us, extracted comparator", "common mode (V)", "delay (ns)",
+                    "delay_levels", "delay", 1e9)
     ramp_deviation(runs, arguments.out)
-    hold_path(runs, arguments.out)
+    parameter_curve(runs, arguments.out, "datasheet_hold_path.png",
+                    "Held node at the trip less the input, vhold floating", "input (V)", "shift (mV)",
+                    "hold_inputs", "hold_shift", 1e3)
     return 0
 
 

@@ -229,10 +229,6 @@ def test_sndr_of_a_short_or_broken_record_fails():
         spectrum.sndr(codes, CYCLES)
 
 
-def test_coherent_cycles():
-    assert spectrum.coherent_cycles(4096, 128) in (127, 129)
-    assert spectrum.coherent_cycles(16384, 509) == 509
-
 
 # ---------------------------------------------------------------- code density
 

@@ -319,22 +319,17 @@ module tb_dig_ramp_ctrl;
           overflow === 1'(case_overflow[index]) && underflow === 1'(case_underflow[index]));
   endtask
 
+  // set by convert_start for its caller
+  int start_edge;
+  bit started;
+
   // One conversion from a start pressed in idle, which was low since the
   // last conversion began, so the track phase must follow at the next clock
-  task automatic convert(input string name, input int index, input int channel);
-    int  start_edge;
-    bit  seen;
-    active = index;
-    sel    = 2'(channel);
-    tick();
-    start = 1'b1;
-    start_edge = edges;
-    await_track(start_edge, 4, seen);
-    start = 1'b0;
-    check({name, ": track starts"}, seen);
-    if (!seen) return;
+  task automatic convert(input string name, input int index);
+    convert_start(name, index);
+    if (!started) return;
     check({name, ": track at the next clock"}, track_rise == start_edge + 1);
-    follow(name, index, channel);
+    follow(name, index, case_channel[index]);
   endtask
 
   // Start a conversion and stop once it is in the given phase
@@ -348,17 +343,16 @@ module tb_dig_ramp_ctrl;
     check({name, ": phase reached"}, seen);
   endtask
 
+  // Press start for one clock
   task automatic convert_start(input string name, input int index);
-    int start_edge;
-    bit seen;
     active = index;
     sel    = 2'(case_channel[index]);
     tick();
     start = 1'b1;
     start_edge = edges;
-    await_track(start_edge, 4, seen);
+    await_track(start_edge, 4, started);
     start = 1'b0;
-    check({name, ": track starts"}, seen);
+    check({name, ": track starts"}, started);
   endtask
 
   // Reset asserted off the clock edge, held, and released
@@ -402,7 +396,7 @@ module tb_dig_ramp_ctrl;
 
     // Every case from the list, one start each
     for (int i = 0; i < cases; i++) begin
-      convert(case_name[i], i, case_channel[i]);
+      convert(case_name[i], i);
       conversions++;
     end
 
@@ -481,7 +475,7 @@ module tb_dig_ramp_ctrl;
     sel = sel + 2'd1;
     follow("sel changed", index, case_channel[index]);
     index = find("fixed_600mv");
-    convert("sel changed, next conversion", index, case_channel[index]);
+    convert("sel changed, next conversion", index);
     conversions++;
 
     // Reset in every phase, then a whole conversion
@@ -500,7 +494,7 @@ module tb_dig_ramp_ctrl;
       end
       conversions++;
       pulse_reset({"reset in ", phase_names[p]});
-      convert({"after reset in ", phase_names[p]}, recover, case_channel[recover]);
+      convert({"after reset in ", phase_names[p]}, recover);
       conversions++;
     end
 
