@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------- generate_ramp_cells.py
-# Types out the bias, ramp_source and ramp_cap schematics
+# Types out the bias, ramp cells and reference schematics
 # ----------------------------------------------------------------
 # usage: python3 xschem/generate_ramp_cells.py xschem
 
@@ -171,14 +171,16 @@ def ramp_source():
         s.mos("pmos", device_name(), x, y + 60 * length + 140, "iout", "vbpc", source, "vdd", cascode_width, 1,
               note="cascode; width keeps its source 0.3 V clear of the stack's saturation edge")
 
-    # fixed base, 18.5 units
-    branch("base16", 0, 0, 1, "16")
-    branch("base2", 500, 0, 8, "2")
-    branch("basehalf", 1000, 0, 32, "0.5")
+    # fixed base, 40.5 units: code 0 gives 0.75 of the untrimmed 54 units
+    # (codes 13 and 14) and code 31 gives 1.32, in steps of 2.5 % of code 0
+    branch("base16a", 0, 0, 1, "16")
+    branch("base16b", 500, 0, 1, "16")
+    branch("base8", 1000, 0, 2, "8")
+    branch("basehalf", 1500, 0, 32, "0.5")
 
     # binary trim groups
     for bit in range(5):
-        x = 1500 + 500 * bit
+        x = 2000 + 500 * bit
         branch(f"trim{bit}", x, 0, 16 >> bit, str(1 << bit), bit)
 
     # drawn block: routes come from its extraction, not from wire estimates
@@ -201,7 +203,59 @@ def ramp_cap():
     symbol(sys.argv[1] + "/ramp_cap.sym", [("vramp", "inout"), ("vramp0", "inout"), ("reset_h", "inout"), ("vss", "inout")], "ramp_cap")
 
 
+def ramp_reference():
+    RL = 51
+    ports = ["vdd", "vss", "vramp0", "vbp", "vbpc", "fine_h", "fine_hb", "vbpr", "vbpcr"]
+    s = Sheet()
+    for k, net in enumerate(ports):
+        s.pin("iopin", -600, -600 + 20 * k, net)
+
+    # amplifier
+    s.mos("pmos", "M1", 0, -400, "tail_source", "vbp", "vdd", "vdd", 2, 2, 2,
+          note="copy of the bias's 5 uA reference unit")
+    s.mos("pmos", "M2", 0, -300, "tail", "vbpc", "tail_source", "vdd", 2, 1,
+          note="tail cascode; holds the tail current against vdd")
+    s.mos("pmos", "M3", -200, -150, "mirror", "vramp0", "tail", "vdd", 20, 4, 4,
+          note="input pair in weak inversion; 80 um2 a side for offset, long for gain")
+    s.mos("pmos", "M4", 200, -150, "amp_out", "vsense", "tail", "vdd", 20, 4, 4,
+          note="feedback side of the pair")
+    s.mos("nmos", "M5", -200, 50, "mirror", "mirror", "vss", "vss", 4, 8,
+          note="long load, small share of the offset")
+    s.mos("nmos", "M6", 200, 50, "amp_out", "mirror", "vss", "vss", 4, 8,
+          note="load output side")
+    s.cmim("C1", 500, 50, "amp_out", "vss", 25.8, 25.8,
+           note="1 pF dominant pole; unity gain near 3 MHz, 75 degrees or more")
+
+    # reference current
+    s.mos("nmos", "M7", 800, -150, "vbpr", "amp_out", "vsense", "vss", 10, 2, 2,
+          note="pass device; its gate rests near 1 V, mid-swing for the amplifier")
+    nodes = ["vsense", "r1", "r2", "r3", "vss"]
+    for k in range(4):
+        s.rppd(f"R{k + 1}", 800, 50 + 100 * k, nodes[k], nodes[k + 1], "vss", 1, RL,
+               note="four of 51 um give 52.7 kOhm, 4.74 uA from 0.25 V" if k == 0 else None)
+
+    # diodes for the ramp source's units
+    s.mos("pmos", "M8", 1200, -400, "vbpr", "vbpr", "vdd", "vdd", 12, 7.8, 40,
+          note="40 units of the ramp source's 0.3/7.8 device; 54 units there give 0.4 uA")
+    s.mos("pmos", "M9", 1600, -400, "vbpr", "fine_gate", "vdd", "vdd", 12, 7.8, 40,
+          note="fine-mode twin of M8; halves the unit current when its gate joins vbpr")
+    s.mos("pmos", "M10", 1600, -200, "fine_gate", "fine_hb", "vbpr", "vdd", 1, 0.5,
+          note="joins the twin's gate to vbpr in fine mode; carries no DC current")
+    s.mos("pmos", "M11", 2000, -200, "fine_gate", "fine_h", "vdd", "vdd", 1, 0.5,
+          note="holds the twin off in coarse mode")
+
+    # cascode bias for the ramp source
+    s.mos("nmos", "M12", 1200, 50, "vbpcr", "mirror", "vss", "vss", 4, 8,
+          note="copy of the load, 2.5 uA")
+    s.mos("pmos", "M13", 1200, -150, "vbpcr", "vbpcr", "vdd", "vdd", 0.5, 4,
+          note="long diode puts vbpcr about 1.8 V below vdd, units and cascodes both 0.35 V or more from the edge")
+
+    s.write(sys.argv[1] + "/ramp_reference.sch")
+    symbol(sys.argv[1] + "/ramp_reference.sym", [(n, "inout") for n in ports], "ramp_reference")
+
+
 if __name__ == "__main__":
     bias()
     ramp_source()
     ramp_cap()
+    ramp_reference()
