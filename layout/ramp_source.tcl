@@ -74,10 +74,10 @@ proc pin {name layer x1 y1 x2 y2 index} {
 }
 
 # ---------------------------------------------------------------- unit array
-# Six columns by twenty rows of 0.3/7.8 units. Columns 0 and 5 and rows 0 and 19
-# are dummies. The real rows are mirrored about the centre line between rows 9
-# and 10: base (A = 32 units, C = 8) and trim (B = 16, D = 8) groups take whole
-# row pairs, E (4) and the row of G, F, F, H take the two centre rows.
+# Six columns by nineteen rows of 0.3/7.8 units. Columns 0 and 5, rows 0 and 18
+# and one spare slot are dummies. The real rows are mirrored about row 9:
+# basehalf (32 units), trim0 (16) and trim1 (8) take whole row pairs, trim2 (4)
+# takes row 9 and the short stacks share rows 8 and 10.
 
 set pitch_x 8.9
 set pitch_y 1.1
@@ -85,7 +85,10 @@ set pad_x   4.09
 set pad_y   -0.095
 set gate_y  0.275
 
-set row_group {- B A D A C A B A E X A B A C A D A B -}
+set row_group {- basehalf trim0 basehalf trim1 basehalf trim0 basehalf centre trim2
+               centre basehalf trim0 basehalf trim1 basehalf trim0 basehalf -}
+set last_row  18
+set spare     {2 10}
 
 proc origin_x {column} { global pitch_x; expr {$column * $pitch_x} }
 proc origin_y {row}    { global pitch_y; expr {$row * $pitch_y} }
@@ -109,46 +112,48 @@ proc dummy_tie {column row} {
     rect metal1 [expr {$x + 3.8}]  [expr {$y - 0.175}] [expr {$x + 4.22}] [expr {$y + 0.355}]
 }
 
-for {set row 0} {$row < 20} {incr row} {
+for {set row 0} {$row <= $last_row} {incr row} {
     for {set column 0} {$column < 6} {incr column} {
         place unit [origin_x $column] [origin_y $row]
-        set dummy [expr {$row == 0 || $row == 19 || $column == 0 || $column == 5}]
-        if {$dummy} {
+        set outer [expr {$row == 0 || $row == $last_row}]
+        if {$outer || $column == 0 || $column == 5 || [list $column $row] eq $spare} {
             dummy_tie $column $row
-            if {($row == 0 || $row == 19) && $column < 5} {
-                rect metal1 [expr {[origin_x $column] + 3.8}] [expr {[origin_y $row] - 0.175}] \
-                    [expr {[origin_x [expr {$column + 1}]] - 3.8}] [expr {[origin_y $row] + 0.355}]
-            }
+        }
+        if {$outer && $column < 5} {
+            rect metal1 [expr {[origin_x $column] + 3.8}] [expr {[origin_y $row] - 0.175}] \
+                [expr {[origin_x [expr {$column + 1}]] - 3.8}] [expr {[origin_y $row] + 0.355}]
         }
     }
 }
 
 # ---------------------------------------------------------------- gates
-# Poly bridges join the gates of each real row, and two Metal2 lines take vbp
-# to every row.
+# Poly bridges join the gates of each real row, but stop at the spare. The two
+# Metal2 lines of vbp sit on columns 1 and 3, so both sides of the spare are fed.
 
-for {set row 1} {$row <= 18} {incr row} {
+lassign $spare spare_column spare_row
+for {set row 1} {$row < $last_row} {incr row} {
     set y [origin_y $row]
     for {set column 1} {$column < 4} {incr column} {
+        if {$row == $spare_row && ($column == $spare_column || $column + 1 == $spare_column)} continue
         rect poly [expr {[origin_x $column] + 3.8}] [expr {$y + 0.165}] \
             [expr {[origin_x [expr {$column + 1}]] - 3.8}] [expr {$y + 0.425}]
     }
-    foreach column {2 3} { via1 [origin_x $column] [expr {$y + $gate_y}] }
+    foreach column {1 3} { via1 [origin_x $column] [expr {$y + $gate_y}] }
 }
-foreach column {2 3} {
+foreach column {1 3} {
     wire metal2 [origin_x $column] [expr {[origin_y 1] + $gate_y}] \
-        [origin_x $column] [expr {[origin_y 18] + $gate_y}]
+        [origin_x $column] [expr {[origin_y [expr {$last_row - 1}]] + $gate_y}]
 }
 
 # ---------------------------------------------------------------- chains
-# Each group is one series chain. It starts at vdd on the left end of its lowest
-# row and turns at the row ends, so every link between rows is a Metal3 track
-# over a dummy column, reached by Metal2 stubs.
+# Each long group is one series chain. It starts at vdd on the left end of its
+# lowest row and turns at the row ends, so every link between rows is a Metal3
+# track over a dummy column, reached by Metal2 stubs.
 
 set links {}
-foreach group {A B C D E} {
+foreach group {basehalf trim0 trim1 trim2} {
     set rows {}
-    for {set row 1} {$row <= 18} {incr row} {
+    for {set row 1} {$row < $last_row} {incr row} {
         if {[lindex $row_group $row] eq $group} { lappend rows $row }
     }
     jumper 0 [lindex $rows 0]
@@ -165,34 +170,57 @@ foreach group {A B C D E} {
     }
 }
 
-# centre row: G F F H, with vdd between G and F taken down to the bottom dummy
-# row, and the ends of F and H taken up between columns 3 and 4
-set centre 10
-jumper 1 $centre
-jumper 2 $centre
-jumper 4 $centre
-lappend links [list -1 $centre top G]
+# ---------------------------------------------------------------- centre rows
+# Row 8 holds base16a, trim3, trim3 and base8, row 10 base8, the spare, trim4
+# and base16b. base16a and base16b, like the two base8 units, sit on opposite
+# corners of the block, so the base keeps the array's centroid. trim3 sits one
+# row below it and trim4 half a column beside it, as close as four columns allow.
+# Sources inside a row take vdd from Metal2 lines off the bottom and top dummy rows.
 
-set vdd_x [expr {[origin_x 1] + $pitch_x / 2}]
-via1 $vdd_x [expr {[origin_y $centre] + $pad_y}]
-via1 $vdd_x [expr {[origin_y 0] + $pad_y}]
-wire metal2 $vdd_x [expr {[origin_y 0] + $pad_y}] $vdd_x [expr {[origin_y $centre] + $pad_y}]
+set low  8
+set high 10
 
-set channel_y 22.4
-set rise(F) [lindex [pad 3 $centre 1] 0]
-set rise(H) [lindex [pad 4 $centre -1] 0]
-set line(F) $channel_y
-set line(H) [expr {$channel_y + 0.5}]
-foreach group {F H} {
-    pad_via $rise($group) [expr {[origin_y $centre] + $pad_y}]
-    wire metal2 $rise($group) [expr {[origin_y $centre] + $pad_y}] $rise($group) $line($group)
-    via2 $rise($group) $line($group)
+jumper 1 $low
+jumper 2 $low
+jumper 4 $low
+jumper 3 $high
+lappend links [list -1 $low top base16a] [list -1 $high top base8] [list 1 $high top base16b]
+
+set vdd_x [lindex [pad 2 $low -1] 0]
+foreach row [list 0 $low $high] { via1 $vdd_x [lindex [pad 2 $row -1] 1] }
+wire metal2 $vdd_x [lindex [pad 2 0 -1] 1] $vdd_x [lindex [pad 2 $high -1] 1]
+
+set vdd_x [lindex [pad 4 $high -1] 0]
+foreach row [list $high $last_row] { via1 $vdd_x [lindex [pad 4 $row -1] 1] }
+wire metal2 $vdd_x [lindex [pad 4 $high -1] 1] $vdd_x [lindex [pad 4 $last_row -1] 1]
+
+# base8 crosses the block on Metal3 between rows 8 and 9
+lassign [pad 4 $low -1] x1 y1
+lassign [pad 1 $high 1] x2 y2
+set cross_y [expr {$y1 + $pitch_y / 2}]
+foreach {x y} [list $x1 $y1 $x2 $y2] {
+    pad_via $x $y
+    wire metal2 $x $y $x $cross_y
+    via2 $x $cross_y
+}
+wire metal3 $x1 $cross_y $x2 $cross_y
+
+# trim3 and trim4 rise on Metal2 and take the two lowest channel lines
+set channel_y [expr {[origin_y $last_row] + 1.5}]
+set next_line 0
+foreach {group column row side} [list trim3 3 $low 1 trim4 3 $high -1] {
+    lassign [pad $column $row $side] x y
+    set rise($group) $x
+    set line($group) [expr {$channel_y + 0.5 * $next_line}]
+    incr next_line
+    pad_via $x $y
+    wire metal2 $x $y $x $line($group)
+    via2 $x $line($group)
 }
 
 # ---------------------------------------------------------------- tracks
 # Tracks are shared by links whose rows do not overlap.
 
-set next_line 2
 foreach side {-1 1} {
     set ends {}
     set requests {}
@@ -229,7 +257,8 @@ foreach side {-1 1} {
     }
 
     # inner tracks turn into the channel lowest, so no line crosses a track
-    foreach exit [lsort -real -decreasing -index 0 $exits] {
+    set inner_first [expr {$side < 0 ? "-decreasing" : "-increasing"}]
+    foreach exit [lsort -real $inner_first -index 0 $exits] {
         lassign $exit x low group
         set line($group) [expr {$channel_y + 0.5 * $next_line}]
         set rise($group) $x
@@ -239,20 +268,22 @@ foreach side {-1 1} {
 }
 
 # ---------------------------------------------------------------- cascodes and switches
-# One slot for each group, left to right: the switch (trim groups only) and
-# the cascode, joined on Metal1. vbpc and iout are Metal3 lines above.
+# One slot for each group, in the order of its entry into the channel: the
+# switch (trim groups only) and the cascode, joined on Metal1. vbpc and iout
+# are Metal3 lines above.
 
-set slot_y     27.0
-set vbpc_y     29.6
-set iout_y     30.3
-set trim_top_y 30.9
+set slot_y     [expr {$channel_y + 0.5 * $next_line + 0.6}]
+set vbpc_y     [expr {$slot_y + 2.6}]
+set iout_y     [expr {$slot_y + 3.3}]
+set trim_top_y [expr {$slot_y + 3.9}]
 set strip_x    {switch 0.44 cascode_0.5 0.69 cascode_1 0.69 cascode_2 0.69}
 
-set x 6.0
+set x 2.0
 set cascode_x {}
 set iout_x {}
-foreach {group cascode bit} {A cascode_0.5 - C cascode_0.5 - G cascode_2 - B cascode_0.5 0
-                             D cascode_0.5 1 F cascode_1 3 H cascode_2 4 E cascode_1 2} {
+foreach {group cascode bit} {basehalf cascode_0.5 - base8 cascode_1 - base16a cascode_2 -
+                             trim0 cascode_0.5 0 trim1 cascode_0.5 1 trim4 cascode_2 4
+                             trim3 cascode_1 3 trim2 cascode_1 2 base16b cascode_2 -} {
     if {$bit ne "-"} {
         place switch $x $slot_y
         set drop [expr {$x - [dict get $strip_x switch]}]
@@ -303,7 +334,7 @@ wire metal3 [lindex $iout_x 0] $iout_y [lindex $iout_x end] $iout_y
 set left   -5.2
 set right  [expr {[origin_x 5] + 5.2}]
 set bottom -1.2
-set top    31.6
+set top    [expr {$slot_y + 4.6}]
 
 rect nwell [expr {$left - 1.62}] [expr {$bottom - 1.62}] [expr {$right + 1.62}] [expr {$top + 1.62}]
 
@@ -325,14 +356,14 @@ proc ring {tap contact x1 y1 x2 y2} {
 ring hvntap hvntapc $left $bottom $right $top
 ring hvptap hvptapc [expr {$left - 2.82}] [expr {$bottom - 2.82}] [expr {$right + 2.82}] [expr {$top + 2.82}]
 
-set array_top [expr {[origin_y 19] + 0.355}]
+set array_top [expr {[origin_y $last_row] + 0.355}]
 rect metal1 $left $bottom -3.96 $array_top
 rect metal1 [expr {[origin_x 5] + 3.96}] $bottom $right $array_top
 
 # ---------------------------------------------------------------- ports
 
 pin vdd   metal1 [expr {$left - 1}] 10 $left 11 1
-pin vbp   metal2 [expr {[origin_x 2] - 0.1}] 10.0 [expr {[origin_x 2] + 0.1}] 10.5 2
+pin vbp   metal2 [expr {[origin_x 1] - 0.1}] 10.0 [expr {[origin_x 1] + 0.1}] 10.5 2
 pin vbpc  metal3 [lindex $cascode_x 0] [expr {$vbpc_y - 0.1}] [expr {[lindex $cascode_x 0] + 0.5}] [expr {$vbpc_y + 0.1}] 3
 pin iout  metal3 [lindex $iout_x 0] [expr {$iout_y - 0.1}] [expr {[lindex $iout_x 0] + 0.5}] [expr {$iout_y + 0.1}] 9
 
