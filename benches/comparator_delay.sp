@@ -25,6 +25,20 @@ xbias     vdd 0 vbp vbpc bias
 xcmp      vdd 0 vramp vhold vbp vbpc 0 out comparator
 xdown     vdd_logic 0 out cmp level_down
 xload     buffered cmp vdd_logic 0 sg13g2_buf_1
+
+* The operating point is steered to the running bias and to the ramp-side
+* state of the comparator. Without these values it needed gmin or source
+* stepping at every corner, and ngspice's transient fallback at ss_cold. The
+* common source sits about 1.5 V above the ramp and follows it at 0.75 V/V.
+.nodeset v(vbp)={vdd - 1.17}            v(vbpc)={vdd - 1.77}
+.nodeset v(xbias.vbn)=0.67              v(xbias.vbnc)=1.55
+.nodeset v(xbias.nd)=0.67               v(xbias.ns)=0.06
+.nodeset v(xbias.bleed1)={vdd - 1.35}   v(xbias.kick)=0
+.nodeset v(xcmp.common_source)={1.55 + 0.75 * (common - lead)}
+.nodeset v(xcmp.vtail)={vdd - 0.98}     v(xcmp.tail_sink)=0.92
+.nodeset v(xcmp.mirror)=1.05            v(xcmp.stage1)=0.06
+.nodeset v(xcmp.stage2)={vdd}           v(out)=0
+.nodeset v(cmp)={vdd_logic}             v(buffered)={vdd_logic}
 .ends
 
 * ---------------------------------------------------------------- supplies and slices
@@ -47,6 +61,16 @@ x1p6  vdd vdd_logic ramp_1p6  hold_1p6  cmp_1p6  delay_slice common=1.6
 xbias_top vdd 0 vbp_top vbpc_top bias
 xcmp_top  vdd 0 top_common top_common vbp_top vbpc_top 0 out_top comparator
 vtop      top_common 0 1.6
+
+* balanced, with the first stage's two sides level
+.nodeset v(vbp_top)={vdd - 1.17}        v(vbpc_top)={vdd - 1.77}
+.nodeset v(xbias_top.vbn)=0.67          v(xbias_top.vbnc)=1.55
+.nodeset v(xbias_top.nd)=0.67           v(xbias_top.ns)=0.06
+.nodeset v(xbias_top.bleed1)={vdd - 1.35} v(xbias_top.kick)=0
+.nodeset v(xcmp_top.common_source)=2.7
+.nodeset v(xcmp_top.vtail)={vdd - 0.98} v(xcmp_top.tail_sink)=0.92
+.nodeset v(xcmp_top.mirror)=0.98        v(xcmp_top.stage1)=0.97
+.nodeset v(xcmp_top.stage2)={vdd / 2}   v(out_top)={vdd / 2}
 
 * A copy of the tail device is set to the top copy's gate and drain voltages
 * after its operating point, because an extracted comparator renumbers its

@@ -26,6 +26,20 @@ xcmp  vdd 0 vramp vhold vbp vbpc 0 out comparator
 xdown vdd_logic 0 out cmp level_down
 xload buffered cmp vdd_logic 0 sg13g2_buf_1
 
+* The sweep's first point is steered to the running bias and to the ramp-side
+* state, 30 mV below the trip. Without these values most mismatch samples
+* needed gmin stepping, and some ngspice's transient fallback, at the cold
+* corners.
+.nodeset v(vbp)={vdd - 1.17}            v(vbpc)={vdd - 1.77}
+.nodeset v(xbias.vbn)=0.67              v(xbias.vbnc)=1.55
+.nodeset v(xbias.nd)=0.67               v(xbias.ns)=0.06
+.nodeset v(xbias.bleed1)={vdd - 1.35}   v(xbias.kick)=0
+.nodeset v(xcmp.common_source)=2.2
+.nodeset v(xcmp.vtail)={vdd - 0.98}     v(xcmp.tail_sink)=0.92
+.nodeset v(xcmp.mirror)=1.05            v(xcmp.stage1)=0.06
+.nodeset v(xcmp.stage2)={vdd}           v(out)=0
+.nodeset v(cmp)={vdd_logic}             v(buffered)={vdd_logic}
+
 .csparam half_supply = {vdd/2}
 .csparam ideal       = {common}
 
