@@ -24,7 +24,7 @@ class Parameters:
     slope: float                       # s (V/s)
     curvature: float                   # c (V/s^2)
     hold_inputs: tuple                 # vin of the hold-path run (V)
-    hold_shift: tuple                  # p(vin), held node at the trip less vin (V)
+    hold_shift: tuple                  # p(vin), trip level on the ramp less vin (V)
     delay_levels: tuple                # common modes of the delay run (V)
     delay: tuple                       # td(vcm), trip delay with the systematic offset (s)
     noise: float = 0.0                 # input-referred rms, a .noise estimate (V)

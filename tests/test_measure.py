@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from digramp import linearity, waveform
+from digramp.benches import conversion
 
 CASES = Path(__file__).parent / "cases"
 
@@ -82,6 +83,61 @@ def test_undecided_bit_fails():
     half = np.full_like(t, 0.6)
     with pytest.raises(waveform.WaveformError):
         waveform.capture_codes(t, ready, [half], 1.2)
+
+
+# ---------------------------------------------------------------- trip times of the conversions
+
+TRIP_CLOCKS = (240.37, 40.81, 140.52)
+CLOCK       = 125e-9
+
+
+@pytest.fixture
+def trips():
+    return waveform.read_wrdata(CASES / "conversion_trips.txt", until=99e-6)
+
+
+def test_trip_times_are_known(trips):
+    measured = conversion.trip_times(trips, 3.3, 1.2)
+    assert measured == pytest.approx([clocks * CLOCK for clocks in TRIP_CLOCKS], abs=0.01e-9)
+
+
+def test_trip_times_at_the_wrong_levels_move(trips):
+    # the release edge takes 2 ns and the trip edge 1 ns, so a threshold at
+    # the full swing or at the other rail's half moves each time by 0.3 ns or more
+    right = np.array(conversion.trip_times(trips, 3.3, 1.2))
+    for analog_high, logic_high in ((6.6, 1.2), (1.2, 1.2), (3.3, 2.4)):
+        moved = np.array(conversion.trip_times(trips, analog_high, logic_high))
+        assert np.min(np.abs(moved - right)) > 0.3e-9
+    with pytest.raises(waveform.WaveformError):
+        conversion.trip_times(trips, 3.3, 3.3)
+
+
+def test_trip_times_on_swapped_signals_fail(trips):
+    swapped = {"time": trips["time"], "v(cmp)": waveform.signal(trips, "xanalog.reset_h"),
+               "xanalog.reset_h": waveform.signal(trips, "cmp")}
+    with pytest.raises(waveform.WaveformError):
+        conversion.trip_times(swapped, 3.3, 1.2)
+
+
+def test_trip_times_without_cmp_fail(trips):
+    del trips["v(cmp)"]
+    with pytest.raises(waveform.WaveformError):
+        conversion.trip_times(trips, 3.3, 1.2)
+
+
+def test_trip_times_of_missing_conversion_fail(trips):
+    with pytest.raises(waveform.WaveformError):
+        conversion.trip_times(trips, 3.3, 1.2, count=4)
+
+
+def test_truncated_trip_waveform_fails(tmp_path):
+    with pytest.raises(waveform.WaveformError):
+        waveform.read_wrdata(CASES / "conversion_trips_truncated.txt")
+    lines = (CASES / "conversion_trips.txt").read_text().splitlines()
+    short = tmp_path / "short.txt"
+    short.write_text("\n".join(lines[:113]) + "\n")
+    with pytest.raises(waveform.WaveformError):
+        conversion.trip_times(waveform.read_wrdata(short), 3.3, 1.2)
 
 
 # ---------------------------------------------------------------- bad input

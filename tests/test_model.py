@@ -278,3 +278,56 @@ def test_records_of_a_missing_run_fail(tmp_path, capsys):
     missing = tmp_path / "tt" / "model_parameters.json"
     assert records.main([str(missing), "--out", str(tmp_path / "records.txt")]) == 1
     assert "tt: failed" in (tmp_path / "records.txt").read_text()
+
+
+# ---------------------------------------------------------------- trip agreement
+
+def test_trip_agreement_is_known():
+    params = ideal(delay=(40e-9, 40e-9))
+    vin = 0.25 + 100 * LSB
+    differences, worst = bench.trip_agreement(params, [(vin, 100.3 * CLOCK)])
+    assert worst == pytest.approx(100.32 - 100.3, abs=1e-6)
+    assert differences[0] == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
+def test_trip_agreement_picks_the_worst_in_any_order(order):
+    params = ideal()
+    trips = [(0.25 + code * LSB, (code + offset) * CLOCK)
+             for code, offset in ((40, -0.03), (140, 0.07), (240, -0.05))]
+    _, worst = bench.trip_agreement(params, [trips[index] for index in order])
+    assert worst == pytest.approx(-0.07, abs=1e-9)
+
+
+def test_trip_agreement_without_trips_fails():
+    with pytest.raises(ValueError):
+        bench.trip_agreement(ideal(), [])
+    with pytest.raises(ValueError):
+        bench.trip_agreement(ideal(), [(0.6, float("nan"))])
+
+
+# ---------------------------------------------------------------- trip level fit
+
+def test_trip_shift_is_known():
+    # on a 20 mV/us ramp from 0.25 V with a 40 ns delay, 0.6 V tripping 141
+    # clocks after the release and 0.85 V tripping 239 clocks after it stand
+    # one LSB above and one below their inputs
+    results = [{"vin": 0.6, "time": 141 * CLOCK + 40e-9}, {"vin": 0.85, "time": 239 * CLOCK + 40e-9}]
+    shift = bench.trip_shift(results, 0.25, IDEAL, 0.0, (0.25, 1.6), (40e-9, 40e-9))
+    assert shift == pytest.approx([LSB, -LSB], abs=1e-9)
+
+
+def test_trip_shift_makes_the_model_meet_the_run():
+    delays = (38e-9, 41e-9)
+    results = [{"vin": vin, "time": time} for vin, time in
+               ((0.3, 21.3 * CLOCK), (0.7, 181.9 * CLOCK), (1.5, 501.2 * CLOCK))]
+    shift = bench.trip_shift(results, 0.2504, IDEAL * 1.003, -3e4, (0.25, 1.6), delays)
+    params = model.Parameters(start=0.2504, slope=IDEAL * 1.003, curvature=-3e4,
+                              hold_inputs=(0.3, 0.7, 1.5), hold_shift=tuple(shift),
+                              delay_levels=(0.25, 1.6), delay=delays)
+    assert model.trip_time(params, [0.3, 0.7, 1.5]) / CLOCK == pytest.approx([21.3, 181.9, 501.2], abs=1e-6)
+
+
+def test_trip_within_one_delay_fails():
+    with pytest.raises(waveform.WaveformError):
+        bench.trip_shift([{"vin": 0.25, "time": 30e-9}], 0.25, IDEAL, 0.0, (0.25, 1.6), (40e-9, 40e-9))

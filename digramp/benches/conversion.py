@@ -7,6 +7,8 @@ import shutil
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from digramp import linearity, ngspice, trim, waveform
 
 ROOT = Path.cwd()
@@ -77,7 +79,7 @@ def deck(header, netlist, trim_code, stop):
         f"rain{channel} ain{channel}_src ain{channel} {SOURCE_OHMS:g}"
         for slot, (channel, tracked, after, _) in enumerate(INPUTS))
     code_nodes = " ".join(f"code{bit}" for bit in range(9))
-    saved = " ".join(f"v(code{bit})" for bit in range(9))
+    saved = " ".join(f"v(code{bit})" for bit in range(9)) + " v(cmp) v(xanalog.reset_h)"
     return f"""* dig_ramp conversion bench
 .include {header}
 .include {netlist}
@@ -151,8 +153,37 @@ def stage_logic(workdir):
         wrapper.replace("$ROOT/build/rtl/dig_ramp_ctrl.vvp", image.name))
 
 
-def run(workdir, header, netlist, trim_code, logic_high):
-    """Convert the three inputs on transistors; (input, code) pairs and the power in mW."""
+def trip_times(table, analog_high, logic_high, count=len(INPUTS), after=RESET_END):
+    """Time from each release of the ramp to the next fall of the synchroniser's input, in s.
+
+    The release is reset_h falling through half of vdd, and the trip is cmp
+    falling through half of vdd_logic. Each slot must release exactly once,
+    with cmp still high, and trip before the next release.
+    """
+    time = table["time"]
+    reset = waveform.signal(table, "xanalog.reset_h")
+    cmp = waveform.signal(table, "cmp")
+    releases = waveform.crossings(time, reset, analog_high / 2, "fall")
+    releases = releases[releases >= after]
+    if releases.size != count:
+        raise waveform.WaveformError(f"the ramp was released {releases.size} times, expected {count}")
+
+    trips = []
+    for number, release in enumerate(releases):
+        if np.interp(release, time, cmp) < logic_high / 2:
+            raise waveform.WaveformError(f"cmp is low at the release at {release:.4g} s")
+        trip = waveform.crossing(time, cmp, logic_high / 2, "fall", after=release)
+        if number + 1 < releases.size and trip > releases[number + 1]:
+            raise waveform.WaveformError(f"the ramp released at {release:.4g} s did not trip before the next")
+        trips.append(trip - release)
+    return trips
+
+
+def run(workdir, header, netlist, trim_code, logic_high, analog_high):
+    """Convert the three inputs on transistors.
+
+    Returns (input, code) pairs, (input, trip time) pairs in s and the power in mW.
+    """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     stop = start_time(len(INPUTS))
@@ -168,19 +199,22 @@ def run(workdir, header, netlist, trim_code, logic_high):
     if missing:
         raise ngspice.NgspiceError(f"the conversion deck printed no {', '.join(missing)}")
     points = [(tracked, code) for (_, code), (_, tracked, _, _) in zip(codes, INPUTS)]
-    return points, {name: figures[name] for name in POWER_FIGURES}
+    trips = [(tracked, trip) for trip, (_, tracked, _, _) in
+             zip(trip_times(table, analog_high, logic_high), INPUTS)]
+    return points, trips, {name: figures[name] for name in POWER_FIGURES}
 
 
 def main():
     header, netlist = ngspice.header_and_netlist()
     workdir = Path(os.environ.get("SIGNOFF_DIR", "build/conversion"))
     logic_high = float(os.environ["SIGNOFF_VDD_LOGIC"])
+    analog_high = float(os.environ["SIGNOFF_VDD"])
 
     trim_code, slope = trim.search(workdir / "trim")
     print(f"trim_code = {trim_code}")
     print(f"slope_mv_us = {slope:.4f}")
 
-    points, power = run(workdir, header, netlist, trim_code, logic_high)
+    points, _, power = run(workdir, header, netlist, trim_code, logic_high, analog_high)
     for (tracked, code), (channel, _, _, _) in zip(points, INPUTS):
         print(f"code_ain{channel} = {code}")
     print(f"mid_error_lsb = {abs(linearity.mid_error(points)):.4f}")

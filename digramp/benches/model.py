@@ -106,6 +106,23 @@ def hold_terms(parts):
     return results, underflows
 
 
+def trip_shift(results, start, slope, curvature, delay_levels, delays):
+    """Trip level less input at each input of the hold-path run, on the fitted ramp, in V.
+
+    The trip level is where the fitted ramp stands one delay td(vin) before
+    the run's own trip. Besides the held node's shift it takes in the step
+    that the converter's reset edge leaves on the ramp and the charge that the
+    input pair draws from the ramp as the trip nears, neither of which the
+    ramp bench sees.
+    """
+    inputs = np.array([result["vin"] for result in results])
+    times = np.array([result["time"] for result in results])
+    since = times - model.piecewise(inputs, delay_levels, delays)
+    if np.any(since <= 0):
+        raise waveform.WaveformError("a hold-path input trips within one delay of the release")
+    return start + slope * since + curvature * since ** 2 - inputs
+
+
 # ---------------------------------------------------------------- records
 
 def write_linearity(path, result):
@@ -125,6 +142,21 @@ def agreement(params, points):
     return differences, int(linearity.worst(differences))
 
 
+def trip_agreement(params, trips):
+    """Model trip time less transistor trip time for each (input, time) pair, in clocks, and the worst."""
+    if not trips:
+        raise ValueError("no transistor trip times to compare")
+    inputs = [vin for vin, _ in trips]
+    measured = np.array([time for _, time in trips], dtype=float)
+    if not np.all(np.isfinite(measured)):
+        raise ValueError("a transistor trip time is not finite")
+    predicted = model.trip_time(params, inputs)
+    if not np.all(np.isfinite(predicted)):
+        raise ValueError("the model's ramp never reaches an input")
+    differences = (predicted - measured) / params.clock_period
+    return differences, float(linearity.worst(differences))
+
+
 def offset_and_gain(levels, lsb=2.5e-3, start=trim.START_VOLTAGE):
     """Offset of the transition into code 1 in LSB, and gain error in % against 1 LSB a code."""
     offset = (levels[0] - (start + lsb)) / lsb
@@ -138,13 +170,15 @@ def main():
     header, netlist = ngspice.header_and_netlist()
     workdir = Path(os.environ.get("SIGNOFF_DIR", "build/model")).resolve()
     logic_high = float(os.environ["SIGNOFF_VDD_LOGIC"])
+    analog_high = float(os.environ["SIGNOFF_VDD"])
     temperature = float(os.environ["SIGNOFF_TEMP"])
 
     code, search_slope = trim.search(workdir / "trim")
     print(f"trim_code = {code}")
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        converted = pool.submit(conversion.run, workdir / "conversion", header, netlist, code, logic_high)
+        converted = pool.submit(conversion.run, workdir / "conversion", header, netlist, code,
+                                logic_high, analog_high)
         halves = [pool.submit(hold_shift.run, workdir / f"hold{number}", header, netlist, code, logic_high, inputs)
                   for number, inputs in enumerate(HOLD_HALVES)]
         ramped = pool.submit(ramp_terms, workdir / "ramp", header, netlist, code)
@@ -154,13 +188,14 @@ def main():
         delay_levels, delays = delayed.result()
         comparator_noise = noisy.result()
         hold_results, underflows = hold_terms([half.result() for half in halves])
-        transistor_points, transistor_power = converted.result()
+        transistor_points, transistor_trips, transistor_power = converted.result()
 
     sampled_noise = model.kt_over_c(HOLD_CAPACITANCE, temperature)
+    shift = trip_shift(hold_results, start, slope, curvature, delay_levels, delays)
     params = model.Parameters(
         start=start, slope=slope, curvature=curvature,
         hold_inputs=tuple(r["vin"] for r in hold_results),
-        hold_shift=tuple(r["held"] - r["vin"] for r in hold_results),
+        hold_shift=tuple(float(value) for value in shift),
         delay_levels=tuple(delay_levels), delay=tuple(delays),
         noise=float(np.hypot(comparator_noise, sampled_noise)))
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
@@ -183,10 +218,9 @@ def main():
     print(f"underflows = {len(underflows)}")
     print("\n".join(hold_shift.figures(hold_results)))
 
-    # the hold-path run's own trips against the model's
-    trips = model.trip_time(params, [r["vin"] for r in hold_results])
-    measured = np.array([r["time"] for r in hold_results])
-    print(f"trip_fit_lsb = {abs(linearity.worst(trips - measured)) / params.clock_period:.4f}")
+    # trip level against the held node; the ramp's own share
+    held = np.array([r["held"] - r["vin"] for r in hold_results])
+    print(f"trip_level_less_held_mv = {linearity.worst(shift - held) * 1e3:.4f}")
 
     # agreement on the three transistor conversions
     points = sorted(transistor_points)
@@ -196,6 +230,15 @@ def main():
         print(f"code_transistor_{name} = {transistor_code}")
         print(f"code_model_{name} = {transistor_code + difference}")
     print(f"agreement_lsb = {abs(worst)}")
+
+    # trip times on the same conversions, in clocks from the release
+    trips = sorted(transistor_trips)
+    trip_differences, trip_worst = trip_agreement(params, trips)
+    for (vin, time), difference in zip(trips, trip_differences):
+        name = f"{round(vin * 1000):04d}"
+        print(f"trip_clocks_transistor_{name} = {time / params.clock_period:.4f}")
+        print(f"trip_clocks_model_{name} = {time / params.clock_period + difference:.4f}")
+    print(f"trip_agreement_lsb = {abs(trip_worst):.4f}")
     for name, value in transistor_power.items():
         print(f"transistor_{name} = {value:.4f}")
 

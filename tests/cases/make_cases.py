@@ -71,6 +71,32 @@ def bowed_ramp():
     return ["time", "v(vramp)"], np.column_stack([time, vramp])
 
 
+# ---------------------------------------------------------------- trips of three conversions
+# reset_h swings 3.3 V and falls in 2 ns at each release; cmp swings 1.2 V and
+# falls in 1 ns at each trip, 240.37, 40.81 and 140.52 clocks after the
+# release's midpoint. Both rise again three clocks after the trip, and cmp
+# dips once before the first release, while the comparator is clamped.
+
+TRIP_RELEASES = (16.5e-6, 59.25e-6, 77.0e-6)
+TRIP_CLOCKS   = (240.37, 40.81, 140.52)
+TRIP_CLOCK    = 125e-9
+
+
+def conversion_trips():
+    points = {"reset": [(0, 0.0), (1e-6, 3.3)], "cmp": [(0, 0.0), (1e-6, 1.2),
+                                                        (13.0e-6, 1.2), (13.0e-6 + 2e-9, 0.1),
+                                                        (13.2e-6, 0.1), (13.2e-6 + 2e-9, 1.2)]}
+    for release, clocks in zip(TRIP_RELEASES, TRIP_CLOCKS):
+        trip = release + clocks * TRIP_CLOCK
+        back = trip + 3 * TRIP_CLOCK
+        points["reset"] += [(release - 1e-9, 3.3), (release + 1e-9, 0.0), (back, 0.0), (back + 2e-9, 3.3)]
+        points["cmp"] += [(trip - 0.5e-9, 1.2), (trip + 0.5e-9, 0.0), (back + 5e-9, 0.0), (back + 6e-9, 1.2)]
+    time = np.unique(np.concatenate([np.arange(0, 100e-6, 1e-6)]
+                                    + [[at for at, _ in wave] for wave in points.values()]))
+    columns = [np.interp(time, *zip(*points[name])) for name in ("cmp", "reset")]
+    return ["time", "v(cmp)", "xanalog.reset_h"], np.column_stack([time] + columns)
+
+
 def write(name, columns, data, cut=None):
     lines = [" ".join(f"{column:>14}" for column in columns)]
     lines += [" ".join(f"{value:14.7e}" for value in row) for row in data]
@@ -89,3 +115,6 @@ if __name__ == "__main__":
     names, data = bowed_ramp()
     write("bowed_ramp.txt", names, data)
     write("bowed_ramp_truncated.txt", names, data, cut=30 * 600)
+    names, data = conversion_trips()
+    write("conversion_trips.txt", names, data)
+    write("conversion_trips_truncated.txt", names, data, cut=46 + 112 * 45 + 20)
