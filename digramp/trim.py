@@ -9,7 +9,7 @@ from digramp import ngspice
 
 TARGET_SLOPE        = 20.0                # mV/us
 TOP_CODE            = 31
-REFERENCE_CODES     = (10, 11)            # 0.4 uA at tt lies halfway between them
+REFERENCE_CODES     = (13, 14)            # 54 units, the untrimmed current, lie halfway between them
 
 START_VOLTAGE       = 0.25
 RELEASE             = 1e-6
@@ -26,7 +26,8 @@ vsupply   supply 0 {{vdd}}
 rsupply   supply vdd 1
 
 xbias     vdd 0 vbp vbpc bias
-xsource   vdd vbp vbpc trim_h0 trim_h1 trim_h2 trim_h3 trim_h4 vramp ramp_source
+xreference vdd 0 vramp0 vbp vbpc 0 vdd vbpr vbpcr ramp_reference
+xsource   vdd vbpr vbpcr trim_h0 trim_h1 trim_h2 trim_h3 trim_h4 vramp ramp_source
 xcap      vramp vramp0 reset_h 0 ramp_cap
 xcomparator vdd 0 vramp vhold vbp vbpc 0 comparator_out comparator
 vhold     hold 0 {hold}
@@ -77,8 +78,8 @@ def trim_sources(code):
 
 
 def ramp_circuit(code, header, netlist):
-    """Bias, ramp source and capacitor at one trim code, loaded by the comparator."""
-    for cell in ("bias", "ramp_source", "ramp_cap", "comparator"):
+    """Bias, reference, ramp source and capacitor at one trim code, loaded by the comparator."""
+    for cell in ("bias", "ramp_reference", "ramp_source", "ramp_cap", "comparator"):
         if not defines(netlist, cell, header):
             raise TrimError(f"the bench's cells lack {cell}, which the ramp needs")
     return CIRCUIT.format(header=header, netlist=netlist, hold=HOLD_VOLTAGE,
@@ -92,18 +93,22 @@ def ramp_deck(code, header, netlist):
             + SLOPE_CONTROL.format(stop=t2 + 0.1e-6, t1=t1, t2=t2, span_us=(t2 - t1) * 1e6))
 
 
-def measure_slope(workdir: Path, code: int) -> float:
-    """Slope of the ramp in mV/us at one trim code, from a short transient."""
+def measure_slope(workdir: Path, code: int, header=None) -> float:
+    """Slope of the ramp in mV/us at one trim code, from a short transient.
+
+    A header given here takes the place of the bench's, for the same cells.
+    """
     if not 0 <= code <= TOP_CODE:
         raise ValueError(f"trim code {code} is outside 0 to {TOP_CODE}")
-    header, netlist = ngspice.header_and_netlist()
+    bench_header, netlist = ngspice.header_and_netlist()
+    header = bench_header if header is None else header
     figures = ngspice.run(ramp_deck(code, header, netlist), Path(workdir), f"trim_code{code:02d}")
     if "slope_mv_per_us" not in figures:
         raise TrimError(f"code {code}: the deck printed no slope")
     return figures["slope_mv_per_us"]
 
 
-def search(workdir: Path, slopes: dict | None = None) -> tuple[int, float]:
+def search(workdir: Path, slopes: dict | None = None, header=None) -> tuple[int, float]:
     """Lowest-slope trim code not below 20 mV/us, and its slope in mV/us.
 
     The slope rises with the code, so each step halves the range of codes.
@@ -113,7 +118,7 @@ def search(workdir: Path, slopes: dict | None = None) -> tuple[int, float]:
 
     def slope(code):
         if code not in slopes:
-            slopes[code] = measure_slope(workdir, code)
+            slopes[code] = measure_slope(workdir, code, header)
         return slopes[code]
 
     if slope(TOP_CODE) < TARGET_SLOPE:

@@ -14,7 +14,9 @@ xmux       vdd vss ain0 ain1 ain2 ain3 vmux
 xhold      vdd vss vmux vhold track_h track_hb track_hold
 
 * ---------------------------------------------------------------- ramp
-xsource    vdd vbp vbpc trim_h0 trim_h1 trim_h2 trim_h3 trim_h4 vramp ramp_source
+* The fine switch is held in coarse mode until the fine pin is built.
+xreference vdd vss vramp0 vbp vbpc vss vdd vbpr vbpcr ramp_reference
+xsource    vdd vbpr vbpcr trim_h0 trim_h1 trim_h2 trim_h3 trim_h4 vramp ramp_source
 xcap       vramp vramp0 reset_h vss ramp_cap
 
 * ---------------------------------------------------------------- comparator
@@ -43,5 +45,7 @@ cwire_vramp   vramp   vss 10f
 cwire_cmp     cmp_h   vss 4f
 cwire_vbp     vbp     vss 15f
 cwire_vbpc    vbpc    vss 15f
+cwire_vbpr    vbpr    vss 15f
+cwire_vbpcr   vbpcr   vss 15f
 
 .ends dig_ramp_analog

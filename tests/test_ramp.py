@@ -76,14 +76,14 @@ def test_step_is_not_confused_with_the_slope():
 
 
 def test_waveform_cut_before_the_fit_window_ends_fails():
-    time, voltage = released_ramp(stop=3e-6)
+    time, voltage = released_ramp(stop=trim.WINDOW[1] - 1e-6)
     with pytest.raises(waveform.WaveformError):
         ramp.release_levels(time, voltage)
 
 
 def test_waveform_that_starts_after_the_rest_fails():
     time, voltage = released_ramp()
-    keep = time > 2e-6
+    keep = time > (trim.RELEASE + ramp.RELEASE_POINT) / 2
     with pytest.raises(waveform.WaveformError):
         ramp.release_levels(time[keep], voltage[keep])
 
@@ -103,7 +103,7 @@ def test_missing_waveform_file_fails(tmp_path):
 def fake_slopes(monkeypatch, slope_of_code):
     runs = []
 
-    def measure(workdir, code):
+    def measure(workdir, code, header=None):
         runs.append(code)
         return slope_of_code(code)
 
@@ -146,7 +146,7 @@ def test_measure_slope_refuses_codes_outside_the_trim(tmp_path):
 def test_ramp_needs_the_comparator_as_load(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt bias vdd vss vbp vbpc\n.ends\n.subckt ramp_source a\n.ends\n"
-                       ".subckt ramp_cap a\n.ends\n")
+                       ".subckt ramp_reference a\n.ends\n.subckt ramp_cap a\n.ends\n")
     header = tmp_path / "header.spice"
     header.write_text(".temp 27\n")
     with pytest.raises(trim.TrimError):

@@ -60,7 +60,8 @@ rin       src ain0 {SOURCE_OHMS:g}
 rspare    spare_src spare {SOURCE_OHMS:g}
 rref      vramp0_src vramp0 1k
 xbias     vdd 0 vbp vbpc bias
-xsource   vdd vbp vbpc trim_h0 trim_h1 trim_h2 trim_h3 trim_h4 vramp ramp_source
+xreference vdd 0 vramp0 vbp vbpc 0 vdd vbpr vbpcr ramp_reference
+xsource   vdd vbpr vbpcr trim_h0 trim_h1 trim_h2 trim_h3 trim_h4 vramp ramp_source
 xcap      vramp vramp0 reset_h 0 ramp_cap
 xmux      vdd 0 ain0 spare spare spare vmux enable_h 0 0 0 enable_hb vdd vdd vdd mux4
 xhold     vdd 0 vmux vhold track_h track_hb track_hold
@@ -83,6 +84,8 @@ cwire_vramp vramp  0 10f
 cwire_out   out    0 4f
 cwire_vbp   vbp    0 15f
 cwire_vbpc  vbpc   0 15f
+cwire_vbpr  vbpr   0 15f
+cwire_vbpcr vbpcr  0 15f
 .ends
 
 * ---------------------------------------------------------------- supplies and sequence

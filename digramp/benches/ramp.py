@@ -19,6 +19,13 @@ STOP           = trim.RELEASE + 75e-6
 RELEASE_POINT  = trim.RELEASE + 10e-9
 FIT_WINDOW     = trim.WINDOW
 
+# A second capacitor cell, its top plate held at the ramp's end level, gives
+# the reset switch's leakage there, drain junction included.
+LEAKAGE = """\
+xleak     leak_top vramp0 0 0 ramp_cap
+vleak     leak_top 0 {end}
+"""
+
 CONTROL = """\
 .control
 set num_threads=1
@@ -27,6 +34,9 @@ set wr_vecnames
 option numdgt=9
 tran 10n {stop:.6g} 0 50n
 wrdata {waveform} v(vramp)
+meas tran leak_current find i(vleak) at={end_time:.6g}
+let reset_leakage_pa = -leak_current * 1e12
+echo "reset_leakage_pa = $&reset_leakage_pa"
 .endc
 .end
 """
@@ -34,7 +44,8 @@ wrdata {waveform} v(vramp)
 
 def ramp_deck(code, header, netlist, waveform_path):
     return ("Trimmed ramp from vramp0 to 1.6 V\n" + trim.ramp_circuit(code, header, netlist)
-            + CONTROL.format(stop=STOP, waveform=waveform_path.name))
+            + LEAKAGE.format(end=END)
+            + CONTROL.format(stop=STOP, end_time=STOP - 0.1e-6, waveform=waveform_path.name))
 
 
 # ---------------------------------------------------------------- measurement
@@ -97,7 +108,9 @@ def main():
 
     waveform_path = workdir / "ramp.txt"
     waveform_path.unlink(missing_ok=True)
-    ngspice.run(ramp_deck(code, header, netlist, waveform_path), workdir, "ramp")
+    figures = ngspice.run(ramp_deck(code, header, netlist, waveform_path), workdir, "ramp")
+    if "reset_leakage_pa" not in figures:
+        raise ngspice.NgspiceError("the ramp deck printed no reset_leakage_pa")
     table = waveform.read_wrdata(waveform_path, until=STOP)
     time, voltage = table[next(iter(table))], waveform.signal(table, "vramp")
     waveform.crossing(time, voltage, END, edge="rise")
@@ -111,6 +124,7 @@ def main():
     print(f"untrimmed_ratio = {untrimmed / trim.TARGET_SLOPE:.4f}")
     print(f"rest_offset_mv = {(rest - trim.START_VOLTAGE) * 1e3:.4f}")
     print(f"release_step_mv = {step * 1e3:.4f}")
+    print(f"reset_leakage_pa = {figures['reset_leakage_pa']:.3f}")
 
 
 if __name__ == "__main__":
