@@ -19,6 +19,22 @@ def mid_error(points):
     return c_mid - line
 
 
+def gain_error(points, slope_mv_us, clock_period=125e-9):
+    """Code step between the lowest and highest inputs less the step that the slope gives, in LSB.
+
+    points are (input, code) pairs in any order; the slope is the ramp's in
+    mV/us, so one LSB is the ramp's rise in one clock. The result keeps its sign.
+    """
+    if len(points) < 2:
+        raise ValueError("two or more (input, code) points are needed")
+    if not slope_mv_us > 0:
+        raise ValueError(f"a slope of {slope_mv_us} mV/us cannot give a step")
+    (v_low, c_low), (v_high, c_high) = min(points), max(points)
+    if not v_low < v_high:
+        raise ValueError("the inputs must differ")
+    return (c_high - c_low) - (v_high - v_low) / (slope_mv_us * 1e3 * clock_period)
+
+
 def worst(values):
     """Value of largest magnitude, with its sign."""
     values = np.asarray(values, dtype=float)

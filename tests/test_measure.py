@@ -230,3 +230,27 @@ def test_mid_error_in_any_order(order):
 
 def test_mid_error_sign():
     assert linearity.mid_error([(0.35, 40), (0.6, 138), (0.85, 240)]) == pytest.approx(-2.0)
+
+
+# ---------------------------------------------------------------- gain error
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
+def test_gain_error_in_any_order(order):
+    # 0.5 V at 20 mV/us and 125 ns a clock is a step of 200 codes
+    points = [(0.35, 40), (0.6, 141), (0.85, 243)]
+    shuffled = [points[index] for index in order]
+    assert linearity.gain_error(shuffled, 20.0) == pytest.approx(3.0)
+
+
+def test_gain_error_sign_and_slope():
+    assert linearity.gain_error([(0.35, 40), (0.85, 235)], 20.0) == pytest.approx(-5.0)
+    assert linearity.gain_error([(0.35, 40), (0.85, 240)], 20.5) == pytest.approx(200 - 0.5 / 2.5625e-3)
+    assert linearity.gain_error([(0.35, 40), (0.85, 140)], 40.0) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("points, slope", [([(0.35, 40)], 20.0),
+                                           ([(0.6, 40), (0.6, 141)], 20.0),
+                                           ([(0.35, 40), (0.85, 240)], 0.0)])
+def test_gain_error_without_two_inputs_or_a_slope_fails(points, slope):
+    with pytest.raises(ValueError):
+        linearity.gain_error(points, slope)

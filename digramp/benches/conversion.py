@@ -218,6 +218,7 @@ def main():
     for (tracked, code), (channel, _, _, _) in zip(points, INPUTS):
         print(f"code_ain{channel} = {code}")
     print(f"mid_error_lsb = {abs(linearity.mid_error(points)):.4f}")
+    print(f"gain_error_lsb = {linearity.gain_error(points, slope, CLOCK_PERIOD):.4f}")
     for name, value in power.items():
         print(f"{name} = {value:.4f}")
 
