@@ -22,7 +22,7 @@ C {lab_pin.sym} -20 -160 0 0 {name=l1 lab=vtail}
 C {lab_pin.sym} 20 -190 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} 20 -160 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 -130 0 1 {name=l4 lab=common_source}
-T {Tail of about 30 uA. W/L of 24 puts it near weak inversion, so it stays saturated with 0.15 V to spare at 1.6 V common mode on 3.0 V. l=4u keeps its output resistance, so the trip does not follow the common mode.} 60 -250 0 0 0.2 0.2 {}
+T {Tail of about 30 uA. W/L of 24 puts it near weak inversion, so it stays saturated at 1.6 V common mode on 3.0 V, with 117 mV to spare at ss_hot. l=4u keeps its output resistance, so the trip does not follow the common mode.} 60 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -400 -460 0 0 {name=M14 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -104,7 +104,7 @@ C {lab_pin.sym} 420 170 0 1 {name=l26 lab=stage1}
 C {lab_pin.sym} 420 200 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 420 230 0 1 {name=l28 lab=vss}
 T {Long mirror (32 um2, low gm) keeps its share of the offset small. M4 and the diode M5 together match M3.} -420 270 0 0 0.2 0.2 {}
-T {M5 takes 1/16 of the load current as a diode, which holds the first-stage gain near 25 at every common mode and so keeps the delay flat.} -420 290 0 0 0.2 0.2 {}
+T {M5 takes 1/16 of the load current as a diode, which bounds the first-stage gain (92 to 232 over the corners and common modes) and so keeps the delay flat.} -420 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 0 0 0 {name=M7 l=2u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.51p ad=0.51p ps=3.68u pd=3.68u}

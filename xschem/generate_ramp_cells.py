@@ -122,7 +122,7 @@ def bias():
     s.mos("nmos", "M12", 0, 400, "vbpc", "vbn", "vss", "vss", 20, 2, 2,
           note="half of M3, 2.5 uA")
     s.mos("pmos", "M13", 0, 200, "vbpc", "vbpc", "vdd", "vdd", 0.5, 5,
-          note="long diode puts vbpc about 2 V below vdd, 0.2 V margin both ways at the corners")
+          note="long diode puts vbpc about 2 V below vdd, for the tail cascodes of the comparator and the ramp reference")
 
     # start-up
     nodes = ["vdd"] + [f"bleed{k}" for k in range(1, NBLEED)] + ["kick"]
@@ -224,7 +224,7 @@ def ramp_reference():
     s.mos("nmos", "M6", 200, 50, "amp_out", "mirror", "vss", "vss", 4, 8,
           note="load output side")
     s.cmim("C1", 500, 50, "amp_out", "vss", 25.8, 25.8,
-           note="1 pF dominant pole; unity gain near 3 MHz, 75 degrees or more")
+           note="1 pF dominant pole; unity gain at 1.6 to 2.5 MHz with 76 degrees or more")
 
     # reference current
     s.mos("nmos", "M7", 800, -150, "vbpr", "amp_out", "vsense", "vss", 10, 2, 2,

@@ -85,7 +85,7 @@ C {lab_pin.sym} 1240 -60 0 0 {name=l39 lab=logic_off}
 C {lab_pin.sym} 1280 -90 0 1 {name=l40 lab=vdd}
 C {lab_pin.sym} 1280 -60 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 1280 -30 0 1 {name=l42 lab=logic_on}
-T {the same latch as M3 to M6, set by the logic rail itself} 1000 -150 0 0 0.2 0.2 {}
+T {a smaller copy of the M3 to M6 latch (one 2/0.45 finger against two of 4/0.45), set by the logic rail itself} 1000 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 60 0 0 {name=M9 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
