@@ -121,7 +121,7 @@ def main():
                     "delay_levels", "delay", 1e9)
     ramp_deviation(runs, arguments.out)
     parameter_curve(runs, arguments.out, "datasheet_hold_path.png",
-                    "Held node at the trip less the input, vhold floating", "input (V)", "shift (mV)",
+                    "Ramp level one delay before the trip less the input, p(vin)", "input (V)", "p(vin) (mV)",
                     "hold_inputs", "hold_shift", 1e3)
     return 0
 
