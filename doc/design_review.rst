@@ -313,3 +313,161 @@ of them.
 Section 4 took the near-trip hold shift for an offset that the model would
 absorb. The bow of H1 shows that this was wrong for inputs within about
 0.35 V of vramp0, and the clamp replaces that assumption.
+
+7. Review of the ramp reference
+===============================
+
+The plan for the ramp reference, the fine mode and the assembled layout was
+read once by hand calculation, with one operating-point run of the bias as
+built. A run on the landed converter, outside sign-off, found the cause of
+the change (G1). The table below lists the cases and what became of them.
+The fine mode (F2) and power-down (F3) are later work and are listed here so
+that their cases are not lost.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The gain had no voltage reference. With every trim group on at tt the
+       ramp current was 0.649, 0.661 and 0.673 uA at 17, 27 and 37 C
+       (+0.19 %/K), because the beta multiplier's current rises 0.28 %/K into
+       a fixed capacitor. At code 480 that is 0.9 LSB per kelvin, so a part
+       trimmed once left conversion_corners' 2 LSB after about 2.3 K, and
+       every row passed only because the trim was searched at each corner's
+       own temperature.
+     - serious
+     - ramp_reference forces vramp0 across a 52.7 kOhm rppd string through
+       an NMOS, and its PMOS diode of 40 ramp units biases the ramp source,
+       so the slope is vramp0 / (N R C). The trim spans 0.75 to 1.32 of the
+       untrimmed current in 2.5 % steps.
+     - rows gain_drift (trim at 27 C and 3.3 V, slope at the corner),
+       trimmed_slope, reference_stability, reference_supply_coefficient,
+       trim_range_mismatch at ss_hot and ss_cold
+   * - F1
+     - The fine mode would double the hold-path run and the conversion deck,
+       and the model bench runs at four corners and again for each planted
+       fault that aims at it, which would push CI past 30 minutes.
+     - serious
+     - The README keeps a measured table of each bench's CPU minutes. The
+       trim fault now aims at the conversion bench's gain error, so only
+       the comparator fault reruns the model bench. The fine slices and slots
+       that end soon after their trips come with the fine mode.
+     - the CI run's wall time; README table of CPU minutes
+   * - F2
+     - In fine LSB (1.25 mV) the coarse allowances give 1.16 to 1.27 LSB
+       against a 1 LSB row.
+     - serious
+     - Fine rows of their own for the hold path (0.5 mV), the delay spread
+       at 10 mV/us (15 ns) and the fine ramp (0.15 mV). Not built yet.
+     - fine_mode in signoff/pending
+   * - F3
+     - Pulling vbn low for power-down lets the start-up stack lift kick and
+       turn the bias mirror fully on, 99 to 178 uA against a 1 uA idle
+       budget.
+     - serious (later mode)
+     - Power-down must also hold kick low and cut the diode stack. Not built.
+     - none yet; power-down is not part of the converter
+   * - F4
+     - rppd's 1.11 %, the supply at 1 %/V and 200 pA of reset leakage give
+       1.53 % of gain drift at ss_hot before the amplifier's offset, against
+       1.5 %.
+     - minor
+     - The reference's supply coefficient is held to 0.3 %/V, the reset
+       switch's leakage to 50 pA at 85 C and the amplifier's offset drift to
+       0.25 mV.
+     - rows gain_drift, reference_supply_coefficient, reset_leakage
+   * - F5
+     - The untrimmed slope is now lowest at ss, 85 C (R and C at wcs, rppd
+       warm), not at ss, -40 C.
+     - minor
+     - trim_range_mismatch runs at ss_hot as well as ss_cold.
+     - row trim_range_mismatch
+
+A small PTAT share of the bias current, added to the reference current, can
+cancel most of rppd's temperature coefficient. It was tried and left out
+(Dig-Ramp design failures, section 8.1), so vramp0 alone sets the gain.
+
+8. Points found on the landed converter
+=======================================
+
+The converter that first signed off on its four corners was read again, and
+its benches were run outside sign-off on copies of it. The table below lists
+what was found and what became of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - model_agreement compares codes, so it read 1 LSB at tt and ss_hot
+       where the model's and the transistors' trips agreed within 0.02
+       clock (0.85 V at ss_hot: 237.987 against 238.002 clocks). At ff_cold
+       the model tripped 0.05 to 0.10 clock early, and 0.45 V read 82 on
+       transistors against 81 in the model.
+     - minor
+     - The model bench prints the worst difference of the trip times on its
+       three conversions, from the ramp's release to cmp. The early trips
+       came from the ramp bench's slow reset edge and fixed vhold, which
+       miss the converter's release step and the input pair's pull on the
+       ramp before the trip (Dig-Ramp design failures, section 8.7). p(vin)
+       is now fitted to the hold-path run's own trips.
+     - row trip_agreement (0.25 LSB at every corner)
+   * - P2
+     - comparator_delay and comparator_offset's samples at ss_cold and
+       ff_cold reached their operating points only through ngspice's
+       transient fallback, and a DC operating point of the delay deck at
+       ff_cold failed through gmin and source stepping.
+     - minor
+     - Nodesets on every node of the bias loop and of the comparator, so
+       every operating point converges directly.
+     - comparator_delay and comparator_offset at every corner and sample
+   * - P3
+     - Comments did not match their devices. The comparator's first-stage
+       gain was given as near 25 and measures 92 to 232, the tail's 0.15 V to
+       spare is 117 mV at ss_hot, the bias's M13 claimed 0.2 V of margin both
+       ways for the ramp's half-unit cascode where 135 mV (ss_hot) and 81 mV
+       (fs, 85 C, 3.0 V) were measured, and the level shifter's detector was
+       called the same latch as M3 to M6 while it is one 2/0.45 finger against
+       two of 4/0.45.
+     - minor
+     - Each comment now gives the measured figure and its corner. M13's vbpc
+       no longer biases the ramp's cascodes, which take vbpcr from the ramp
+       reference.
+     - the schematics
+   * - P4
+     - The track-and-hold was called bottom-plate, but its capacitor is
+       sampled on its top plate with the bottom plate on vss, and its
+       pedestal depends on the input (the held node steps -1.64 mV at the
+       hold edge and +2.17 mV at the comparator's release at 0.6 V and tt).
+     - minor
+     - The README and the datasheet say what it is. Bottom-plate sampling
+       opens the bottom plate's switch first so that the top switch's
+       charge cannot reach the stored charge, and then reads the sample by
+       driving one plate and taking the other. The comparator here reads the
+       held top plate directly, through no second switch, so that order
+       would add a switch and a floating read node whose parasitic divides
+       the sample, while the comparator's hold-side charge (section 5) still
+       lands on it. The input-dependent pedestal is kept small by the
+       switch's size and half-size dummies and is part of the hold path that
+       the model fits.
+     - rows hold_path_bow and hold_path_three_point; model bench
+   * - P5
+     - The kit's KLayout deck passed an N+ area partly beyond 20 um of a tie,
+       an N+ area reached only diagonally (its octagon growth reaches
+       21.65 um at 22.5 degrees), and two facing wide lines on Metal1, Metal3
+       and TopMetal2, which digramp/rules.py counted on small GDS cases.
+     - minor
+     - The README says that the sign-off's DRC passes such shapes and that
+       the project's own checks stand in for LU.b and the wide-metal spacing.
+     - rows lu_b_violations and metal_spacing_violations on every drawn block

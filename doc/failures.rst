@@ -359,3 +359,117 @@ main devices hold the output resistance without their cascodes, so no wiring
 slip in the ramp source reaches the INL limit. The planted fault that moves a
 model figure is now the trim pins joined in reverse order, which only the
 agreement between the model and the transistors can catch.
+
+8. Ramp reference
+=================
+
+8.1 PTAT share in the reference current
+---------------------------------------
+
+The first reference added a share of the bias current to the diode through
+an NMOS copy of the amplifier's load (0.5/4 um), to cancel rppd's
++170 ppm/K. At tt the slope then moved by 0.06 % or less from 0 to 85 C,
+against 1.0 % without it, but the reference current's supply coefficient
+rose from 0.08 to 0.25 %/V, because the copy's drain sits on vbpr and
+follows vdd, and the share carries the bias's own 0.28 %/V (hand runs of
+the reference with the ramp source at tt and ss). The share was left out,
+so vramp0 and R alone set the slope and the gain drift stays inside its
+1.5 % by rppd's coefficient alone.
+
+8.2 Amplifier with a 2 um input pair
+------------------------------------
+
+With a 20/2 um pair and 4/4 um loads the loop gain was 47 dB at tt and
+46 dB at ss_hot, which leaves 1.1 to 1.3 mV of vramp0 across the
+resistor's error (0.5 % of gain) to drift with temperature (hand runs of a
+Tian probe at the four corners). A 20/4 um pair and 4/8 um loads raise it
+to 49.6 to 52.2 dB (signoff sim of reference_loop on the extracted
+reference), and the offset across the resistor moves by 0.11 mV from -40 to
+85 C at tt (hand run).
+
+8.3 Operating point of the loop bench at trim code 0
+----------------------------------------------------
+
+At code 0 every trim group is off and its stack floats on leakage, and the
+loop bench's operating point fell back to ngspice's transient start at
+every corner (signoff sim of reference_loop at tt on the schematic). A
+100 TOhm shunt on every node (rshunt), 16 fA at 1.6 V, let the schematic
+converge directly, but not the extracted reference, with or without KLU
+(hand runs of the bench's deck at tt), so the shunt was dropped. The loop's
+operating point comes from the transient start, which ngspice runs as its
+last standard step, and the AC analysis is linearised around it. The loop
+holds no latch that such a start could leave in a wrong state.
+
+8.4 Starting points of the trim search's decks
+----------------------------------------------
+
+The trim search's decks reach their operating point through ngspice's
+transient fallback, as they did before the reference. Two changes were
+tried and dropped (signoff sim of the ramp bench at the four corners and
+its 20 mismatch samples, and hand runs of its decks).
+
+- With a 100 TOhm shunt on every node, the fallback itself stopped with
+  "timestep too small" in 8 of 157 decks of the ss_cold samples, and in 5 of
+  20 reruns of them. Without the shunt all 75 reruns converged.
+- A start from rest on a supply ramp (uic) left the internal nodes of the
+  long unit stacks charging at a few nA, and the slope rose by 1 % over the
+  first 15 us after the release (ramp_linearity 0.52 mV at tt against
+  0.02 mV). The decks start from their operating point again.
+
+8.5 Start-up bench with the reference in every copy
+---------------------------------------------------
+
+Adding the reference to the three copies of the start-up bench left its
+operating point to ngspice's transient fallback at every corner, with a
+singular matrix on the floating unit stacks of the copies that are not
+steered, and at ff_cold the transient then stopped with "timestep too
+small" on the live copy's supply (signoff sim of startup at the four
+corners). KLU and a 100 TOhm shunt on every node let the operating point converge at tt
+and ss_hot and the transient run at every corner. At ss_cold and ff_cold
+the supply sweep's first point still reaches its operating point through
+the transient fallback. Nodesets on every copy, on the resistor string and
+on the comparators of the ramp copies were tried and did not change that.
+The swept currents agree with the live operating point at every corner.
+
+8.6 Drawing the reference
+-------------------------
+
+Four attempts of layout/ramp_reference.tcl failed before it passed (signoff
+run of signoff/ramp_reference.toml with drc, lvs and pex).
+
+- The array's dummies had their source and drain on vdd and their gates on
+  a band, so LVS counted them as devices. Each dummy's pads now join the band
+  its gate lies in.
+- Once the dummies no longer shared pads, the two outer source pads of each
+  row had less than the minimum Metal1 area (M1.d). They reach over the
+  device's edge.
+- Dummies contacted on the same side in every row put their gate heads
+  0.06 um apart across a channel (Gat.b). The checkerboard runs through the
+  dummy columns, so facing heads are 0.25 um apart.
+- A Metal1 strip along each dummy ran 8 um beside a wide gate band at
+  0.21 um, where 0.22 um is needed (M1.e). Each dummy pad now ties straight
+  to its band.
+
+8.7 Model's trip level from the ramp bench
+------------------------------------------
+
+The model tripped 0.05 to 0.10 clocks early at ff_cold (0.02 to 0.07 at the
+other corners) against the transistor conversions (signoff sim of the model
+bench at ff_cold on the work that became commit 7cce5db). Its ramp came
+from the ramp bench, whose 20 ns reset edge and fixed vhold of 2 V miss the
+converter's larger release step (0.105 to 0.124 mV at ff_cold) and the
+input pair's pull of about 0.2 mV on the ramp in the last 10 us before the
+trip. The model's p(vin) is now fitted to the hold-path run's own trips, as
+the level of the fitted ramp one delay before each trip, less vin, and
+trip_agreement reads 0.019 to 0.038 LSB at the four corners.
+
+8.8 Operating points of the comparator decks
+--------------------------------------------
+
+comparator_delay and comparator_offset reached their operating points only
+by gmin or source stepping at every corner, and by ngspice's transient
+fallback at ss_cold (3 of 3 delay runs, and 16 of 50 offset samples). Every
+node of the bias loop and of the comparator now has a nodeset, and every
+operating point converges directly at every corner and in every sample,
+with the figures unchanged within 1 ps and 1 uV (signoff sim of both benches
+before and after, on the work that became commit c1c94c1).

@@ -131,9 +131,6 @@ def deck(header, netlist, opened_path):
 .include {netlist}
 .include {opened_path.name}
 
-* the stacks of switched-off trim groups float; see digramp/trim.py
-.option rshunt=1e14
-
 vdd        vdd 0 {{vdd}}
 vref0      vramp0_src 0 0.25
 {copies}
@@ -142,10 +139,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-ac dec 40 10 1g
+ac dec 20 100 1g
 {chr(10).join(first)}
 {chr(10).join(swap)}
-ac dec 40 10 1g
+ac dec 20 100 1g
 {chr(10).join(gains)}
 wrdata loop.txt {columns}
 .endc
