@@ -10,9 +10,10 @@ Bias and ramp reference start-up from supply ramps of 1 us and 100 us
 
 * ---------------------------------------------------------------- supplies
 * The ramped supplies read vdd in the operating point and the supply sweep,
-* where every copy runs, and 0 V at the start of the transient, which starts
-* from rest (uic). Unpowered copies in the operating point left it to
-* ngspice's transient fallback, and their leakage moved the swept current.
+* where every copy runs. Unpowered copies there left it to ngspice's transient
+* fallback, and their leakage moved the swept current. For the transient
+* their DC value is set to 0 V, so the ramped copies start from rest while
+* the live copy starts from its operating point.
 vfast       fast_supply 0 dc {vdd} pwl(0 0 {fast_ramp} {vdd})
 rfast       fast_supply vdd_fast 10
 cfast       vdd_fast 0 100p
@@ -99,13 +100,6 @@ vcopy_live  vdd_live copy_live 1.1
 .control
 set num_threads=1
 
-* With the reference in every copy, the operating point stalled on the
-* floating unit stacks of the copies that are not steered, and the default
-* solver's first transient on the live copy's supply. A 100 TOhm shunt on
-* every node and KLU let both run through.
-option klu
-option rshunt=1e14
-
 * ---------------------------------------------------------------- live operating point
 op
 let live_current = -i(vprobe_live)
@@ -124,7 +118,11 @@ echo "supply_coefficient_pct_v = $&supply_coefficient_pct_v"
 echo "reference_coefficient_pct_v = $&reference_coefficient_pct_v"
 
 * ---------------------------------------------------------------- both ramps
-tran 20n 140u 0 50n uic
+* A start from rest with uic stepped the live copy's supply at time zero, and
+* the transient then stalled on it at tt with the bias extracted.
+alter vfast dc = 0
+alter vslow dc = 0
+tran 20n 140u 0 50n
 let live = $live_value
 let live_ref = $reference_value
 let fast = -i(vprobe_fast)

@@ -419,17 +419,20 @@ its 20 mismatch samples, and hand runs of its decks).
 8.5 Start-up bench with the reference in every copy
 ---------------------------------------------------
 
-Adding the reference to the three copies of the start-up bench left its
-operating point to ngspice's transient fallback at every corner, with a
-singular matrix on the floating unit stacks of the copies that are not
-steered, and at ff_cold the transient then stopped with "timestep too
-small" on the live copy's supply (signoff sim of startup at the four
-corners). KLU and a 100 TOhm shunt on every node let the operating point converge at tt
-and ss_hot and the transient run at every corner. At ss_cold and ff_cold
-the supply sweep's first point still reaches its operating point through
-the transient fallback. Nodesets on every copy, on the resistor string and
-on the comparators of the ramp copies were tried and did not change that.
-The swept currents agree with the live operating point at every corner.
+With the reference added to its three copies, the start-up bench's
+transient, which started from rest with uic, stopped with "timestep too
+small" on the live copy's supply at ff_cold in signoff/dig_ramp.toml and at
+tt in signoff/bias.toml (signoff sim of startup at the four corners, and the
+first CI run of this work). KLU and a 100 TOhm shunt on every node let the
+operating point converge at tt and ss_hot, but with the shunt the transient
+stopped at ff_cold in signoff/bias.toml instead, so both were dropped. The
+transient no longer uses uic: the ramped copies' DC value is set to 0 V
+before it, so they start from rest while the live copy starts from its
+operating point, and no supply steps at time zero. The bench then runs at
+every corner in both configurations (signoff sim of startup in both). Its
+operating point and the supply sweep's first point reach their solution
+through ngspice's transient fallback, which signoff notes; the swept
+currents agree with the live operating point at every corner.
 
 8.6 Drawing the reference
 -------------------------

@@ -115,3 +115,16 @@ def test_a_truncated_waveform_fails(tmp_path):
     path.write_text("time v(trip_in0300)\n0 1.2\n1e-6 1.2\n2e-6\n")
     with pytest.raises(waveform.WaveformError):
         waveform.read_wrdata(path, until=hold_shift.STOP)
+
+
+# ---------------------------------------------------------------- run length
+
+def test_run_ends_after_its_highest_input_trips():
+    low = hold_shift.stop_time((0.25, 0.30, 0.35))
+    assert low == pytest.approx(hold_shift.RAMP_START + 0.11 / 20e3 + hold_shift.TRIP_MARGIN)
+    assert low < hold_shift.stop_time((0.45, 0.60, 0.75)) < hold_shift.STOP
+
+
+def test_run_ends_at_the_latest_at_the_full_ramp():
+    assert hold_shift.stop_time(hold_shift.INPUTS) == hold_shift.STOP
+    assert hold_shift.stop_time((1.60, 0.25)) == hold_shift.STOP

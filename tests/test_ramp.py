@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from digramp import trim, waveform
-from digramp.benches import ramp
+from digramp.benches import ramp, trim_range
 
 SLOPE = 20e3
 
@@ -168,3 +168,22 @@ def test_cell_in_a_file_that_the_header_includes_is_found(tmp_path):
     assert trim.defines(netlist, "ramp_source", header)
     assert not trim.defines(netlist, "bias")
     assert not trim.defines(netlist, "comparator", header)
+
+
+# ---------------------------------------------------------------- trim range under mismatch
+
+def test_trim_range_ratios_are_known():
+    slopes = {13: 19.0, 14: 19.5, 31: 25.0}
+    untrimmed, top = trim_range.ratios(slopes)
+    assert untrimmed == pytest.approx(19.25 / 20.0)
+    assert top == pytest.approx(1.25)
+
+
+def test_trim_range_fails_when_the_top_code_falls_short():
+    with pytest.raises(trim.TrimError):
+        trim_range.ratios({13: 14.0, 14: 14.3, 31: 19.9})
+
+
+def test_trim_range_needs_every_code():
+    with pytest.raises(ValueError):
+        trim_range.ratios({13: 19.0, 31: 25.0})

@@ -23,7 +23,7 @@ TRACK_CLOCKS = 32
 POWER_FIGURES = ("power_analog_mw", "power_logic_uw", "power_mw")
 
 # channel, input while tracking, input after the hold edge, clocks to the next start
-INPUTS = [(0, 0.85, 0.30, 340),
+INPUTS = [(0, 0.85, 0.30, 400),
           (1, 0.35, 1.50, 140),
           (2, 0.60, 1.50, 240)]
 
@@ -31,7 +31,9 @@ INPUTS = [(0, 0.85, 0.30, 340),
 def start_time(slot):
     # start and sel change on falling clock edges, away from the sampling edge;
     # the first waits out the bias start-up, and each slot leaves about 60
-    # codes of room above the expected code
+    # codes of room above the expected code. The first slot leaves 120, so
+    # that a slope 25 % low, as a wrongly wired trim gives, still reads as
+    # codes and not as a conversion that overran its slot.
     clocks = FIRST_START + sum(length for _, _, _, length in INPUTS[:slot])
     return clocks * CLOCK_PERIOD
 
@@ -121,6 +123,7 @@ xlogic vdd_logic 0 clk rst_n start sel0 sel1 cmp {code_nodes} ready overflow und
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 save v(ready) {saved} i(vdd) i(vlogic)

@@ -15,6 +15,7 @@ UNDERFLOW_SAMPLE = TRACK_END + 3 * CLOCK_PERIOD
 RAMP_START       = TRACK_END + 5 * CLOCK_PERIOD
 RAMP_TIME        = 70e-6
 STOP             = RAMP_START + RAMP_TIME
+TRIP_MARGIN      = 2e-6
 EDGE             = 1e-9
 SOURCE_OHMS      = 100e3
 
@@ -31,6 +32,17 @@ def slice_name(vin):
 def logic_step(at, rising):
     before, after = ("0", "{vdl}") if rising else ("{vdl}", "0")
     return f"pwl(0 {before} {at:.6g} {before} {at + EDGE:.6g} {after})"
+
+
+def stop_time(inputs):
+    """End of a run over inputs: the highest one's trip at 20 mV/us, with margin, and no later than STOP.
+
+    The trim gives 20 mV/us or more, and the held node sits a few mV above
+    its input, which the margin covers.
+    """
+    top = max(inputs)
+    trip = (top + 0.01 - trim.START_VOLTAGE) / (trim.TARGET_SLOPE * 1e3)
+    return min(RAMP_START + max(trip, 0.0) + TRIP_MARGIN, STOP)
 
 
 def deck(header, netlist, trim_code, inputs=INPUTS):
@@ -107,7 +119,7 @@ set wr_vecnames
 option numdgt=9
 option klu
 save {saved}
-tran 100n {STOP:.6g} 0 100n
+tran 100n {stop_time(inputs):.6g} 0 100n
 wrdata hold_shift.txt {saved}
 .endc
 .end
@@ -158,7 +170,7 @@ def run(workdir, header, netlist, trim_code, logic_high, inputs=INPUTS):
     path = Path(workdir) / "hold_shift.txt"
     path.unlink(missing_ok=True)
     ngspice.run(deck(header, netlist, trim_code, inputs), workdir, "hold_shift")
-    table = waveform.read_wrdata(path, until=STOP)
+    table = waveform.read_wrdata(path, until=stop_time(inputs))
     return trip_levels(table, inputs, logic_high)
 
 

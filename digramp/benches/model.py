@@ -27,9 +27,10 @@ FIT_START        = trim.WINDOW[0]
 FIT_TOP          = 1.6
 
 # sub-runs at once; each ngspice run takes one thread, and the hold-path run
-# is split in two halves that each span the code range
+# is split in four groups of neighbouring inputs, each run only until its
+# highest input has tripped
 WORKERS          = 4
-HOLD_HALVES      = (hold_shift.INPUTS[0::2], hold_shift.INPUTS[1::2])
+HOLD_GROUPS      = tuple(hold_shift.INPUTS[start:start + 3] for start in range(0, len(hold_shift.INPUTS), 3))
 
 DELAY_LEVELS = {"0p25": 0.25, "0p3": 0.3, "0p6": 0.6, "0p9": 0.9, "1p2": 1.2, "1p5": 1.5, "1p6": 1.6}
 
@@ -179,15 +180,15 @@ def main():
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         converted = pool.submit(conversion.run, workdir / "conversion", header, netlist, code,
                                 logic_high, analog_high)
-        halves = [pool.submit(hold_shift.run, workdir / f"hold{number}", header, netlist, code, logic_high, inputs)
-                  for number, inputs in enumerate(HOLD_HALVES)]
+        groups = [pool.submit(hold_shift.run, workdir / f"hold{number}", header, netlist, code, logic_high, inputs)
+                  for number, inputs in enumerate(HOLD_GROUPS)]
         ramped = pool.submit(ramp_terms, workdir / "ramp", header, netlist, code)
         delayed = pool.submit(delay_terms, workdir / "delay", header, netlist)
         noisy = pool.submit(noise_term, workdir / "noise", header, netlist)
         start, slope, curvature, residual = ramped.result()
         delay_levels, delays = delayed.result()
         comparator_noise = noisy.result()
-        hold_results, underflows = hold_terms([half.result() for half in halves])
+        hold_results, underflows = hold_terms([group.result() for group in groups])
         transistor_points, transistor_trips, transistor_power = converted.result()
 
     sampled_noise = model.kt_over_c(HOLD_CAPACITANCE, temperature)
