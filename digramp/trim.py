@@ -2,6 +2,7 @@
 # Successive-approximation search for the ramp trim
 # ----------------------------------------------------------------
 
+import math
 import re
 from pathlib import Path
 
@@ -9,6 +10,7 @@ from digramp import ngspice
 
 TARGET_SLOPE        = 20.0                # mV/us
 TOP_CODE            = 31
+BASE_UNITS          = 40.5                # the ramp source's fixed base, in trim steps
 REFERENCE_CODES     = (13, 14)            # 54 units, the untrimmed current, lie halfway between them
 
 START_VOLTAGE       = 0.25
@@ -111,8 +113,13 @@ def measure_slope(workdir: Path, code: int, header=None) -> float:
 def search(workdir: Path, slopes: dict | None = None, header=None) -> tuple[int, float]:
     """Lowest-slope trim code not below 20 mV/us, and its slope in mV/us.
 
-    The slope rises with the code, so each step halves the range of codes.
-    Every slope measured is left in slopes (code -> mV/us) when one is given.
+    The slope rises with the code, so each step of the successive
+    approximation halves the range of codes. The slope also grows nearly as
+    the base plus the code, so the top code's slope first predicts the answer,
+    which is taken when it reaches the target and the code below does not;
+    otherwise the search runs as usual. Either way the code returned is the
+    lowest that reaches the target. Every slope measured is left in slopes
+    (code -> mV/us) when one is given.
     """
     slopes = {} if slopes is None else slopes
 
@@ -124,6 +131,11 @@ def search(workdir: Path, slopes: dict | None = None, header=None) -> tuple[int,
     if slope(TOP_CODE) < TARGET_SLOPE:
         raise TrimError(f"code {TOP_CODE} gives {slopes[TOP_CODE]:.3f} mV/us, "
                         f"below {TARGET_SLOPE} mV/us")
+
+    guess = math.ceil(TARGET_SLOPE * (BASE_UNITS + TOP_CODE) / slope(TOP_CODE) - BASE_UNITS)
+    guess = min(max(guess, 0), TOP_CODE)
+    if slope(guess) >= TARGET_SLOPE and (guess == 0 or slope(guess - 1) < TARGET_SLOPE):
+        return guess, slope(guess)
 
     low, high = 0, TOP_CODE
     while low < high:

@@ -132,6 +132,23 @@ def test_search_reaches_both_ends(monkeypatch, tmp_path, expected):
     assert trim.search(tmp_path)[0] == expected
 
 
+def test_search_predicts_a_slope_that_grows_with_base_and_code(monkeypatch, tmp_path):
+    runs = fake_slopes(monkeypatch, lambda code: 0.37 * (trim.BASE_UNITS + code))
+    code, slope = trim.search(tmp_path)
+    assert code == 14
+    assert slope >= trim.TARGET_SLOPE > 0.37 * (trim.BASE_UNITS + 13)
+    assert len(set(runs)) == 3
+
+
+@pytest.mark.parametrize("bend", [0.0, 0.003, -0.003])
+def test_search_matches_bisection_when_the_prediction_misses(monkeypatch, tmp_path, bend):
+    def slope(code):
+        return 16.0 + 0.25 * code + bend * code * code
+    fake_slopes(monkeypatch, slope)
+    expected = min(code for code in range(32) if slope(code) >= trim.TARGET_SLOPE)
+    assert trim.search(tmp_path)[0] == expected
+
+
 def test_search_fails_when_top_code_is_too_slow(monkeypatch, tmp_path):
     fake_slopes(monkeypatch, lambda code: 10.0 + 0.3 * code)
     with pytest.raises(trim.TrimError):
