@@ -99,6 +99,7 @@ vcopy_live  vdd_live copy_live 1.1
 
 .control
 set num_threads=1
+option klu
 
 * ---------------------------------------------------------------- live operating point
 op

@@ -476,3 +476,46 @@ node of the bias loop and of the comparator now has a nodeset, and every
 operating point converges directly at every corner and in every sample,
 with the figures unchanged within 1 ps and 1 uV (signoff sim of both benches
 before and after, on the work that became commit c1c94c1).
+
+9. CI time
+==========
+
+9.1 First run with the reference
+--------------------------------
+
+The first CI run of the referenced ramp (.ci/run on a clean clone of commit
+40ceff5) took 45 minutes on 8 cores and 262 CPU minutes, against a budget of
+30 minutes. The ramp bench's 20 mismatch samples each ran the whole trim
+search and the 76 us ramp, every hold-path slice carried its own extracted
+reference, the loop bench swept 321 points twice at four copies, and the
+configurations ran one after another. The samples moved to the trim_range
+bench (codes 13, 14 and 31 alone), the hold-path run was split into four
+groups of neighbouring inputs that each end 2 us after their highest trip,
+the loop bench's sweep was halved, the conversion deck took KLU (15 % less
+CPU, the same figures), and the drawn blocks' configurations run beside
+dig_ramp.
+
+9.2 Second run
+--------------
+
+The second CI run (commit b4d7083) was green and took 35.4 minutes and 229
+CPU minutes. Its tail was the planted trim fault, whose four conversions
+waited behind the other faults' runs for 11.5 minutes. Every bench's trim
+search ran six or more slope decks, and each deck's operating point alone
+costs about 9 s of its 12 s. The search now predicts the code from the top
+code's slope and checks it against the code below, which takes three decks
+where the slope grows with the code as designed, and falls back to the
+successive approximation where the check fails.
+
+9.3 Third run
+-------------
+
+The third CI run (commit 7676288) was green and took 32.3 minutes and 209
+CPU minutes. The start-up bench, without KLU since section 8.5, took 4 CPU
+minutes a run against 2.3 with it (hand runs of its tt deck), and ran eight
+times. The faults phase took 10.5 minutes at under four cores on average,
+because eight slots held the comparator fault's model run, the reference
+fault's four loop runs and the logic fault, so the trim fault's four
+conversions ran in two waves. The start-up bench takes KLU again, which ran
+at every corner in both configurations without the shunt, and dig_ramp takes
+ten runs at once.
