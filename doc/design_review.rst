@@ -471,3 +471,9 @@ what was found and what became of it.
      - The README says that the sign-off's DRC passes such shapes and that
        the project's own checks stand in for LU.b and the wide-metal spacing.
      - rows lu_b_violations and metal_spacing_violations on every drawn block
+   * - P6
+     - The datasheet and README kept figures of the ramp before its
+       reference, and misstated start's timing and vramp0's source.
+     - minor
+     - Figures rerun on the current circuit, statements corrected.
+     - the documents
