@@ -60,7 +60,8 @@ logic.
      - amplifier that holds vramp0 across an rppd string through an NMOS, PMOS
        diode of 40 ramp units with a switched twin for the fine mode, cascode
        bias
-     - 4.7 uA, 0.3 %/V or less against vdd, 60 degrees of phase margin
+     - about 5 uA, 0.3 %/V or less against vdd, 60 degrees of phase margin or
+       more
    * - ramp_source
      - cascoded PMOS units, a base of 40.5 units and five binary trim groups
        of 1 to 16 units, on the reference's diode
@@ -250,13 +251,11 @@ halfway between codes 13 and 14, and each code adds one unit. Code 31 gave
 1.323 to 1.327 times the untrimmed slope at the four corners, and one code
 moved the slope by 1.55 to 2.39 % at the searched code (the ramp bench's
 search, signoff sim at each corner on commit 79da849). The right code gives
-the lowest slope not below 20 mV/us, and the trimmed slopes lie between
-20.03 and 20.20 mV/us (section 4.5).
+the lowest slope not below 20 mV/us (trimmed slopes in section 4.5).
 
-A part is trimmed once, at 27 C. Its slope then moves by -1.24 to +0.92 %
-at the corners that span -40 to 85 C and 3.0 to 3.6 V (section 4.7), so a
-change of temperature or supply needs no new trim. The following procedure
-uses the spare input.
+A part is trimmed once, at 27 C, and a change of temperature or supply then
+needs no new trim (section 4.7). The following procedure uses the spare
+input.
 
 1. Apply a known voltage near the top of the range (for example 1.45 V) to ain3.
 2. Convert it with trim codes chosen by successive approximation, from the top bit down.
@@ -323,8 +322,7 @@ converter's inputs come from 100 kOhm.
 4.2 Converter
 -------------
 
-The table gives the converter's figures after trim at each corner, from the
-model bench and, for the three-point error, the conversion bench. The codes
+The table gives the converter's figures after trim at each corner. The codes
 at 0.35, 0.6 and 0.85 V come from the model bench's three transistor
 conversions, each tracked for 4 us from 100 kOhm, and from the model for the
 same inputs. Linearity is taken over the noiseless transitions into codes 1
@@ -798,9 +796,10 @@ record (509 cycles), which gives the figures below.
 
 The curves give the comparator's delay at 20 mV/us against common mode,
 extracted comparator, from the model bench's run of the comparator_delay
-deck at each corner. The delay rises by 1 to 4 ns over the code range, which
-is 0.03 LSB of ramp travel at most, and the model carries it as its delay
-term.
+deck at each corner, before the ramp reference (section 10). The delay
+rises by 1.1 to 3.5 ns from 0.25 to 1.6 V (signoff sim of the model bench at
+each corner on commit 79da849), which is 0.03 LSB of ramp travel at most, and
+the model carries it as its delay term.
 
 .. image:: datasheet_delay.png
 
