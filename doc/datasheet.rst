@@ -659,8 +659,8 @@ Over -40 to 85 C and 3.0 to 3.6 V the slope of a part trimmed once at 27 C
 thus moves by -1.24 to +0.92 % at these corners, so neither a change of
 temperature nor one of supply needs a new trim. The drift follows rppd's
 temperature coefficient, which the ramp reference does not cancel (Dig-Ramp
-design failures, section 8.1). A slope 1.24 % low reads an input 1.24 % of
-its distance from vramp0 high, about 6 codes at 1.45 V.
+design failures, section 8.1). A slope 1.24 % low reads an input about 1.25
+% of its distance from vramp0 high, about 6 codes at 1.45 V.
 
 4.8 Crossings
 -------------
