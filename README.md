@@ -74,15 +74,15 @@ The hold_droop figures leave out the comparator's input leakage, which sets the 
 
 ### 1.3 Planted faults
 
-Each planted fault is a patch in tests/faults/ that the sign-off applies to a copy of the project, and each must make its row fail. The table gives the figure that each one reached in a run of its row on a patched copy, where such a run was kept. The CI run on commit 79da849 caught every one of them.
+Each planted fault is a patch in tests/faults/ that the sign-off applies to a copy of the project, and each must make its row fail. The table gives the worst figure that each one reached in the CI run on commit ca09de5 (.ci/run in a fresh clone, circuits as in 79da849).
 
 | fault | slip | row | figure |
 |---|---|---|---|
-| comparator_live_in_track | the comparator's clamp gates on vss, in the schematic and the layout | hold_path_bow_typical | 2.62 mV at tt, and model_inl 1.15 LSB (signoff sim of the model bench, copy of f068988); caught in the CI run on ef58702 |
-| trim_bus_reversed | trim0 to trim4 joined to the ramp source's groups in reverse order in the converter's netlist | conversion_gain_error | caught in the CI run on 79da849, whose figure was not kept |
-| reference_uncompensated | the ramp reference's compensation capacitor left out of its schematic and layout | reference_stability | caught in the CI run on 79da849, whose figure was not kept |
-| bias_layout_short | the vbnc bus in the bias layout drawn on into the vbpc bus | LVS of signoff/bias.toml | mismatch (CI run on eb16a8b) |
-| logic_latency_off_by_one | the code takes one clock less than the synchroniser's latency off the count | logic_bench | 580 failures (signoff sim of the logic bench on a patched copy of ef58702 with the mended runner of Dig-Ramp design failures, section 3.4) |
+| comparator_live_in_track | the comparator's clamp gates on vss, in the schematic and the layout | hold_path_bow_typical | 2.597 mV at tt |
+| trim_bus_reversed | trim0 to trim4 joined to the ramp source's groups in reverse order in the converter's netlist | conversion_gain_error | -64.65 LSB at ff_cold, outside at three of the four corners |
+| reference_uncompensated | the ramp reference's compensation capacitor left out of its schematic and layout | reference_stability | 29.17 to 36.29 degrees over the four corners, lowest at ff_cold |
+| bias_layout_short | the vbnc bus in the bias layout drawn on into the vbpc bus | LVS of signoff/bias.toml | mismatch, 9 nets in the layout against 10 in the schematic |
+| logic_latency_off_by_one | the code takes one clock less than the synchroniser's latency off the count | logic_bench | 576 failures |
 
 ## 2. Build and test
 
